@@ -40,8 +40,10 @@ Rinn vinn_src vinn 1k
 * Ramp patterns
 * ------------------------------------------------------------------------------
 
-* One coarse pattern (C = 256, capacitor 9) and fine counts Q = 0, 64, ...,
-* 448 in frames 9 to 16, from fine bits 7 (64 units), 8 (128) and 9 (256)
+* One coarse pattern (C = 256, capacitor 9) and fine counts Q = 32, 96, ...,
+* 480 in frames 9 to 16, so that every point falls on a code centre. Fine bit
+* 6 (32 units) stays set with TEST_EN, and bits 7 (64 units), 8 (128) and 9
+* (256) count.
 Vten  ten_src 0 PWL(0 0 {t0+7.5*frame} 0 {t0+7.5*frame+1n} {vdd})
 Rten  ten_src test_en 50
 Rc9   ten_src test_c9 50
@@ -72,7 +74,7 @@ Rq8 q8_src test_q8 50
 Vq9 q9_src 0 PWL(0 0
 + {t0+11.5*frame} 0     {t0+11.5*frame+1n} {vdd})
 Rq9 q9_src test_q9 50
-Rq6 test_q6 0 50
+Rq6 ten_src test_q6 50
 Rq5 test_q5 0 50
 Rq4 test_q4 0 50
 Rq3 test_q3 0 50
@@ -91,12 +93,12 @@ tran 10n 176u
 
 * frame timing, 14 periods of 714.2857 ns
 let frame_s = 14 * 714.2857e-9
+meas tran t_release when v(rst_n)=0.6 rise=1
 meas tran t_first_sample when v(xtop.sample_a)=0.6 rise=1
 meas tran t_first_valid when v(code_valid)=0.6 rise=1
 
-* CODE_VALID rises with the P0 that starts a frame, so count from half a
-* period before it
-let first_valid_frame = floor((t_first_valid - t_first_sample + 357e-9) / frame_s) + 1
+* frames counted from the release of RST_N, so dead frames after reset count
+let first_valid_frame = floor((t_first_valid - t_release) / frame_s) + 1
 print first_valid_frame
 
 * top plates after start-up, and in the first test frame

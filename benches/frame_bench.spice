@@ -17,12 +17,18 @@
 * Timing
 * ------------------------------------------------------------------------------
 
-* Rising clock edges fall at period/2 + n*period. RST_N rises at 3 us, just
-* before edge 4, and the first P0 is edge 6, behind the two-flop synchroniser.
+* Rising clock edges fall at period/2 + n*period. RST_N rises 3 us after the
+* later supply, just before edge 4, and the first P0 is edge 6, behind the
+* two-flop synchroniser. A deck that delays a supply redefines vr_delay or
+* vdd_delay after including this file, in whole frames, so that the edges
+* keep their places.
 .param period    = 714.2857n
 .param frame     = {14*period}
-.param trelease  = 3u
-.param t0        = {period/2+6*period}
+.param vr_delay  = 0
+.param vdd_delay = 0
+.param tstart    = {max(vr_delay, vdd_delay)}
+.param trelease  = {3u+tstart}
+.param t0        = {period/2+6*period+tstart}
 .param vcm       = {vref/2}
 .param lsb       = {2*vref/1024}
 
@@ -30,9 +36,9 @@
 * Supplies
 * ------------------------------------------------------------------------------
 
-Vdda  vdda   0 PWL(0 0 1u {vdd})
-Vddd  vddd   0 PWL(0 0 1u {vdd})
-Vref  vr_src 0 PWL(0 0 1u {vref})
+Vdda  vdda   0 PWL(0 0 1u {vdd})  td={vdd_delay}
+Vddd  vddd   0 PWL(0 0 1u {vdd})  td={vdd_delay}
+Vref  vr_src 0 PWL(0 0 1u {vref}) td={vr_delay}
 Rref  vr_src vr 10
 
 * ------------------------------------------------------------------------------
@@ -72,4 +78,4 @@ XLD ld cal_done   vddd 0 sg13g2_buf_1
 XLF lf cal_fail   vddd 0 sg13g2_buf_1
 
 .save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
-.save v(code1) v(code0) v(code_valid) v(xtop.topp) v(xtop.topn) v(xtop.sample_a)
+.save v(code1) v(code0) v(code_valid) v(xtop.topp) v(xtop.topn) v(xtop.sample_a) v(rst_n)

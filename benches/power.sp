@@ -2,9 +2,8 @@ Virtrim analog power at 100 kS/s, calibration off
 * ------------------------------------------------------------------------------
 * power.sp    VDDA and VR power over four conversions
 * ------------------------------------------------------------------------------
-* The ladder current with LADDER_EN_B high is read from the voltage across
-* its upper body (63 units, about 127 kOhm at typical), so that figure is
-* good to the sheet-resistance spread of that corner.
+* The ladder current with LADDER_EN_B high is the drain current of the
+* ladder's power gate, read from the device itself.
 
 .include $ROOT/benches/frame_bench.spice
 .include $ROOT/benches/test_pins_idle.spice
@@ -19,7 +18,7 @@ Rinp vinp_src vinp 1k
 Vinn vinn_src 0 PWL(0 0 1u {vcm-0.1})
 Rinn vinn_src vinn 1k
 
-.save v(vdda) i(vdda) v(vr) i(vref) v(xtop.xcore.xlad.top) v(xtop.xcore.xlad.vbeta)
+.save v(vdda) i(vdda) v(vr) i(vref) @n.xtop.xcore.xlad.xmen.nsg13_lv_pmos[ide]
 
 * ------------------------------------------------------------------------------
 * Run and measures
@@ -45,8 +44,8 @@ let vdda_ua = -p_vdda * 1e6
 let vr_ua = -p_vr * 1e6
 print vdda_ua vr_ua
 
-meas tran v_ladder avg v(xtop.xcore.xlad.top) from=$&t_from to=$&t_to
-let ladder_off_na = v_ladder / 127e3 * 1e9
+meas tran i_ladder avg @n.xtop.xcore.xlad.xmen.nsg13_lv_pmos[ide] from=$&t_from to=$&t_to
+let ladder_off_na = abs(i_ladder) * 1e9
 print ladder_off_na
 .endc
 

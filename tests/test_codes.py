@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import codes                                 # noqa: E402
+import carry_codes                           # noqa: E402
 import converter_codes                       # noqa: E402
 import offset_gain                           # noqa: E402
 
@@ -86,14 +87,14 @@ IDEAL_RAMP = [508, 509, 510, 511, 512, 513, 514, 515]
 
 def test_ideal_converter():
     values, _, _ = converter_codes.figures(converter_codes.DC_CODES + IDEAL_RAMP)
-    assert values["code_error_lsb"] == pytest.approx(0.5)
+    assert values["code_error_lsb"] == pytest.approx(0.0)
     assert values["inl_lsb"] == pytest.approx(0.0)
     assert values["ramp_rise_error_lsb"] == pytest.approx(0.0)
 
 
 def test_ramp_equation_known_point():
-    assert converter_codes.ramp_ideal(256, 0) == pytest.approx(507.5)
-    assert converter_codes.ramp_ideal(256, 448) == pytest.approx(514.5)
+    assert converter_codes.ramp_ideal(256, 32) == pytest.approx(508.0)
+    assert converter_codes.ramp_ideal(256, 480) == pytest.approx(515.0)
     assert converter_codes.ramp_ideal(0, 0) == pytest.approx(-0.5)
 
 
@@ -120,7 +121,7 @@ def test_gain_error_is_not_inl():
 def test_dead_fine_level_is_caught():
     values, _, _ = converter_codes.figures(converter_codes.DC_CODES + [512] * 8)
     assert values["ramp_rise_error_lsb"] == pytest.approx(7.0)
-    assert values["code_error_lsb"] == pytest.approx(4.5)
+    assert values["code_error_lsb"] == pytest.approx(4.0)
 
 
 def test_reversed_fine_level_is_caught():
@@ -138,7 +139,7 @@ def test_converter_tool_prints_figures(tmp_path):
     write_trace(trace, converter_codes.DC_CODES + IDEAL_RAMP)
     result = run_tool("converter_codes.py", trace)
     assert result.returncode == 0
-    assert "code_error_lsb = 0.500" in result.stdout
+    assert "code_error_lsb = 0.000" in result.stdout
     assert "inl_lsb = 0.000" in result.stdout
 
 
@@ -168,3 +169,46 @@ def test_offset_tool_missing_file_fails(tmp_path):
     result = run_tool("offset_gain.py", tmp_path / "none.txt")
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Mid-scale carry
+# ------------------------------------------------------------------------------
+
+def test_clean_carry():
+    values, below, above = carry_codes.figures([959, 64, 511, 512])
+    assert (below, above) == (511, 512)
+    assert values["carry_step_error_lsb"] == pytest.approx(0.0)
+    assert values["offset_lsb"] == pytest.approx(0.0)
+
+
+def test_carry_jump_in_both_orders():
+    values, _, _ = carry_codes.figures([959, 64, 509, 515])
+    assert values["carry_step_error_lsb"] == pytest.approx(5.0)
+    values, _, _ = carry_codes.figures([959, 64, 515, 509])
+    assert values["carry_step_error_lsb"] == pytest.approx(7.0)
+
+
+def test_carry_offset_and_gain_follow_the_levels():
+    values, _, _ = carry_codes.figures([963, 67, 513, 514])
+    assert values["offset_lsb"] == pytest.approx(3.5)
+    assert values["gain_error_pct"] == pytest.approx(0.0)
+
+
+def test_carry_too_few_codes_fail():
+    with pytest.raises(codes.CodeError):
+        carry_codes.figures([959, 64, 511])
+
+
+def test_carry_tool_missing_file_fails(tmp_path):
+    result = run_tool("carry_codes.py", tmp_path / "none.txt")
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_carry_tool_prints_figures(tmp_path):
+    trace = tmp_path / "codes.txt"
+    write_trace(trace, [959, 64, 509, 515])
+    result = run_tool("carry_codes.py", trace)
+    assert result.returncode == 0
+    assert "carry_step_error_lsb = 5.000" in result.stdout

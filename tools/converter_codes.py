@@ -11,7 +11,7 @@ from codes import CodeError, fail, read_codes, run_folder
 DC_CODES = [64, 192, 320, 448, 576, 704, 832, 960]
 BETA = 1 / 64
 COARSE = 256
-FINE = [64 * step for step in range(8)]
+FINE = [32 + 64 * step for step in range(8)]
 
 
 def ramp_ideal(coarse, fine):
