@@ -24,9 +24,9 @@ COSIM_VFLAGS := --top-module virtrim_cosim --x-initial 0 -j 0
 CLEAN_ENV := env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u OPT \
              -u OPT_FAST -u OPT_SLOW -u OPT_GLOBAL
 
-.PHONY: all cosim lint unit converter signoff test clean
+.PHONY: all cosim layout layout-png lint unit converter signoff test clean
 
-all: cosim
+all: cosim layout
 
 # ------------------------------------------------------------------------------
 # cosim
@@ -59,6 +59,20 @@ $(COSIM_SO): $(RTL_CTRL) $(RTL_COSIM)
 	@echo "cosim: built $(COSIM_SO)"
 
 # ------------------------------------------------------------------------------
+# layout
+# ------------------------------------------------------------------------------
+# The kit's PCells need KLayout's Python module, which $(PYTHON_EXE) has.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout:
+	@$(KLAYOUT_PYTHON) -c 'import klayout.db' || { echo "layout: $(KLAYOUT_PYTHON) has no klayout module"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/core.py
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/gds/comparator.gds doc/comparator_layout.png
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/gds/driver3.gds doc/driver3_layout.png
+
+# ------------------------------------------------------------------------------
 # lint
 # ------------------------------------------------------------------------------
 lint:
@@ -76,7 +90,7 @@ unit:
 converter: cosim
 	signoff sim signoff/virtrim.toml converter --corner typical
 
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
