@@ -100,6 +100,31 @@ signoff: cosim layout
 test: lint unit signoff
 
 # ------------------------------------------------------------------------------
+# sweeps outside CI
+# ------------------------------------------------------------------------------
+# The shortest bench of each block at the corner crossings, once outside CI.
+# Run with make -j; each pair of corner and bench is one single-thread run.
+CROSSINGS       := ff_low_hot ss_high_cold ss_low_hot ff_slow_passives ss_fast_passives
+CROSSING_BENCHES := sampling hold_error comparator_noise comparator_offset carry power
+CROSSING_RUNS   := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),crossing-$(corner)-$(bench)))
+
+.PHONY: crossings step-check $(CROSSING_RUNS)
+
+crossings: $(CROSSING_RUNS)
+
+$(CROSSING_RUNS): cosim layout
+	@mkdir -p build/crossings; run=$(@:crossing-%=%); \
+	corner=$$(echo $$run | sed -E 's/-[a-z_]+$$//'); bench=$${run#$$corner-}; \
+	signoff sim sweeps/sweeps.toml $$bench --corner $$corner --samples 0 \
+	  --out build/crossings/$$corner/$$bench > build/crossings/$$corner-$$bench.log 2>&1 \
+	  || echo "crossing $$corner $$bench: run failed"; \
+	tail -n 2 build/crossings/$$corner-$$bench.log
+
+# Comparator trip point against the transient step control of the frame benches
+step-check: cosim layout
+	signoff sim sweeps/sweeps.toml step_check --corner typical --out build/step_check
+
+# ------------------------------------------------------------------------------
 # clean
 # ------------------------------------------------------------------------------
 clean:

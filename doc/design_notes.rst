@@ -139,3 +139,56 @@ The first cuts of the comparator failed in the following ways.
 * A 2u/2u input pair gave 0.42 mV of noise at typical. An 8.5u/0.7u pair,
   66 fF integration capacitors and a 1u/1u latch input that trips later
   brought the estimate to 233 uV at typical and 358 uV at fast_hot.
+
+10 VR fed VDDA through the drivers at start-up
+==============================================
+
+driver3's VR switch had its n-well on VDDA and its source on VR. With VR
+brought up 10 us ahead of VDDA, the start-up bench (typical, first driver)
+drew 7.97 mA from VR through the source junctions of the twenty switches.
+The VR switch now sits in its own n-well tied to VR, as the ladder's gate
+already did. The same start-up then draws 7.8 uA at typical and 8.6 uA at
+fast_hot, which is the ladder, on while the logic is unpowered. Both supply
+orders give CODE_VALID in the second frame and correct codes from it (project
+rows startup_first_valid, startup_vr_current, startup_offset and
+startup_gain_error).
+
+11 The ladder-off current was read from a voltage
+=================================================
+
+The power bench divided the voltage at the top of the ladder's upper body by
+its typical 127 kOhm and printed 0.38 nA at fast_hot, while the configuration
+claimed well under 1 pA. Neither was measured. The bench now averages the
+drain current of the ladder's power gate itself. An operating point of the
+gate and ladder at fast_hot, with VR at 1.0 V and LADDER_EN_B at 1.32 V,
+gives 37 pA, nearly all of it gate-induced drain leakage and junction
+current of the gate, against 8.5 pA of channel current.
+
+12 Comparator layout
+====================
+
+The first extracted comparator failed the noise bench, because clk_b ran
+beside out_p for about 16 um and coupled 2.4 fF into it. The falling clk_b
+kicked out_p 0.16 V low before any integration, below the bench's trip level.
+The tracks were reordered and grounded Metal3 shields now run on both sides
+of the di and out tracks, which brought that coupling under 1 fF. Before the
+shields, di_p carried 12.9 fF of wiring against 9.9 fF on di_n, mostly to the
+tail. Flipping the halves of the input pair and mirroring the tracks brought
+the two sides within 0.07 fF on di and 0.12 fF on out. The wiring lengthens
+the integration time from 7.7 to 10.3 ns at typical, so the extracted
+comparator is quieter than its schematic (203 against 233 uV).
+
+13 Comparator decisions moved with the time step
+================================================
+
+The frame benches let the time step grow to 10 ns, and the comparator's trip
+point moved with it. In the step check (make step-check, typical, trip point
+at 0.25 V common mode, second of two decisions on one input so that the
+output latch holds a real state), a 10 ns limit put the trip point at
+152 uV against 418 uV with a 25 ps limit. A rerun of the converter bench with
+a 2.5 ns limit everywhere stopped at 97.5 us with a time step too small, and
+would have cost about twice the time. The frame benches now include a source
+whose corners are breakpoints every 1 ns from 5 ns before each rising clock
+edge to 25 ns after it. With these windows the trip point is 434 uV under
+both a 10 ns and a 2.5 ns limit, within 16 uV of the reference, and the carry
+bench at typical took 320 s against 333 s without them.
