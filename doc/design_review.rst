@@ -65,11 +65,11 @@ the test or run that covers it, with the state of that test in this project.
        pattern follows at its falling edge, and top_ground holds the plate
        within 0.2 V.
      - The converter bench prints top_min_v and test_entry_top_min_v
-       (project row top_plate_min, at least -0.2 V) at every corner. In the
-       clean-clone CI run the lowest top-plate voltage at slow_cold was
-       -0.050 V, at test-mode entry with VINN at VR, and -0.063 V at
-       fast_hot. The device voltages of the switches in that state are not
-       printed by the converter bench yet.
+       (project row top_plate_min, at least -0.2 V) at every corner, with
+       test mode entered from a normal conversion and VINN at VR. The
+       sampling bench's stress run follows the controller's test-entry
+       sequence, so switch_voltage counts the switch devices in that state.
+       Built. Figures in the README, section 1.
    * - DR6
      - A two-device gate pull-down of the bootstrapped switch puts 1.2 to
        1.5 V across its protection device at slow_cold.
@@ -102,7 +102,11 @@ the test or run that covers it, with the state of that test in this project.
      - minor
      - Comparator offset measured at 0.5, 0.25 and 0 V common mode, within
        1 mV in each of 30 mismatch samples.
-     - Comparator offset bench with mismatch. Not built yet.
+     - The comparator offset bench finds the trip point at the three common
+       modes by binary search (31 uV) in each of 30 mismatch samples, and
+       prints the largest shift from the 0.5 V offset (project row
+       comparator_offset_shift, at most 1 mV). Built, on the extracted
+       comparator.
 
 2 Cases from a second reading
 =============================
@@ -157,3 +161,93 @@ first converter issue and are handled as follows.
        calibration engine. CAL_DONE falls when a calibration starts and stays
        low with CAL_EN low. Frames requested on the test-pattern pins are
        user frames and do raise CODE_VALID. Listed under cal_engine.
+
+3 Findings on the first converter
+=================================
+
+The first converter was reviewed from its netlists, benches and CI records,
+from ramp-only transistor runs at fast_hot, and from a converter run at DC
+levels outside the eight used by the bench. The findings are listed below
+with the fix made and the test that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - LR1
+     - At fast_hot the off sampling switch and top_ground leak 3 to 6 nA,
+       and the leak depends on the plate voltage, so the error follows
+       decision 1: INL 3.57 LSB, and codes 509 and 515 for the centres of
+       511 and 512.
+     - serious
+     - The sampling switch is a series pair of 1 um devices whose shared
+       node floats up in hold and turns the plate-side device off harder
+       (0.37 nA against 5.9 nA with 1 V across). top_ground is unchanged,
+       because no NMOS with its gate at ground reaches the budget at the
+       Ron that test-mode entry needs. Its 2.9 nA stays open.
+     - Project rows hold_error (short bench, both signs of decision 1,
+       mid-scale, full scale and 10% beyond) and carry_step (codes at the
+       centres of 511 and 512) at every corner, with dc_levels_inl and
+       ramp_rise. Built. hold_error and carry_step miss at fast_hot and
+       stand in the pending list.
+   * - LR2
+     - driver3's VR switch had its body at VDDA. With VR up before VDDA the
+       twenty source junctions forward-bias, 7.97 mA at typical.
+     - serious
+     - The VR switch sits in its own n-well tied to VR.
+     - Start-up bench with VR 10 us ahead of and behind VDDA, at fast_hot:
+       CODE_VALID in the second frame, offset and gain of the first two
+       conversions, and the VR current while one supply is down (project
+       rows startup_first_valid, startup_offset, startup_gain_error and
+       startup_vr_current). Built.
+   * - LR3
+     - The ramp points sat on code transitions, so ramp_rise read 0 or 1 LSB
+       by quantisation alone.
+     - moderate
+     - Fine counts Q = 32, 96, ..., 480, so the ideal codes 508 to 515 fall
+       on code centres.
+     - ramp_rise at every corner, and the post-script tests for a dead and a
+       reversed fine level. Built.
+   * - LR4
+     - The sampling bench loaded each plate with a linear 15 fF and tied the
+       bottom plates to VR.
+     - moderate
+     - The plates are loaded by the comparator with its clock low, and the
+       bottom plates by twenty driver3 instances holding VR.
+     - sampling_sfdr at every corner. Built.
+   * - LR5
+     - switch_voltage read 0.098 to 0.099 V against 0.1 V, ss at 1.32 V and
+       -40 C was not run, and the test-entry dip was not counted.
+     - moderate
+     - The stress run follows the controller's test-entry sequence, and ss
+       at 1.32 V and -40 C is a row of its own.
+     - switch_voltage at every corner and switch_voltage_high_boost.
+       Built.
+   * - LR6
+     - A comparator decision moved with the time step, and the frame benches
+       let the step grow to 10 ns.
+     - moderate
+     - The frame benches cap the step at 1 ns from 5 ns before to 25 ns after
+       every rising clock edge.
+     - make step-check: the trip point moves 266 uV under a 10 ns limit and
+       16 uV with the windows, against a 25 ps reference (design note 13).
+       Run outside CI.
+   * - LR7
+     - Every bench held the input common mode at VR/2, and a common mode
+       50 mV low takes the plates below ground at the end of a conversion.
+     - moderate
+     - The input common-mode range is stated as 0.45 to 0.55 V.
+     - Carry bench at fast_hot with the common mode at both ends: offset,
+       gain error and the carry step (project rows common_mode_offset,
+       common_mode_gain_error and common_mode_carry_step). Built.
+   * - LR8
+     - first_valid_frame counted from the first SAMPLE, so dead frames after
+       reset passed.
+     - minor
+     - Frames are counted from the release of RST_N.
+     - first_valid_frame and startup_first_valid. Built.

@@ -54,9 +54,8 @@ def test_codes_read_back(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    result = run_tool("converter_codes.py", tmp_path / "none.txt")
-    assert result.returncode != 0
-    assert "=" not in result.stdout
+    with pytest.raises(codes.CodeError):
+        codes.read_codes(str(tmp_path / "none.txt"))
 
 
 def test_garbled_file_fails(tmp_path):
@@ -65,9 +64,8 @@ def test_garbled_file_fails(tmp_path):
     lines = trace.read_text().splitlines()
     lines[40] = lines[40].replace("e-", "x-", 1)
     trace.write_text("\n".join(lines) + "\n")
-    result = run_tool("converter_codes.py", trace)
-    assert result.returncode != 0
-    assert "=" not in result.stdout
+    with pytest.raises(codes.CodeError):
+        codes.read_codes(str(trace))
 
 
 def test_dead_outputs_fail(tmp_path):
@@ -132,15 +130,6 @@ def test_reversed_fine_level_is_caught():
 def test_too_few_codes_fail():
     with pytest.raises(codes.CodeError):
         converter_codes.figures(converter_codes.DC_CODES)
-
-
-def test_converter_tool_prints_figures(tmp_path):
-    trace = tmp_path / "codes.txt"
-    write_trace(trace, converter_codes.DC_CODES + IDEAL_RAMP)
-    result = run_tool("converter_codes.py", trace)
-    assert result.returncode == 0
-    assert "code_error_lsb = 0.000" in result.stdout
-    assert "inl_lsb = 0.000" in result.stdout
 
 
 # ------------------------------------------------------------------------------

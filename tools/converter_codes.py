@@ -1,12 +1,8 @@
-#!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# converter_codes.py    Code error, INL and ramp rise of the converter bench
+# converter_codes.py    Code error, INL and ramp rise of the converter
 # ------------------------------------------------------------------------------
 
-import os
-import sys
-
-from codes import CodeError, fail, read_codes, run_folder
+from codes import CodeError
 
 DC_CODES = [64, 192, 320, 448, 576, 704, 832, 960]
 BETA = 1 / 64
@@ -36,19 +32,3 @@ def figures(codes):
     ideal_rise = [BETA * (fine - FINE[0]) for fine in FINE]
     rise_error = max(abs(a - b) for a, b in zip(rise, ideal_rise))
     return {"code_error_lsb": code_error, "inl_lsb": inl, "ramp_rise_error_lsb": rise_error}, dc, ramp
-
-
-def main():
-    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(run_folder(), "codes.txt")
-    try:
-        values, dc, ramp = figures(read_codes(path))
-    except CodeError as error:
-        fail(str(error))
-    print("DC level codes: " + " ".join(str(code) for code in dc))
-    print("Ramp codes: " + " ".join(str(code) for code in ramp))
-    for name, value in values.items():
-        print(f"{name} = {value:.3f}")
-
-
-if __name__ == "__main__":
-    main()

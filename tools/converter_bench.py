@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# converter_bench.py    Converter bench as two parallel transients
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+
+from codes import CodeError, fail, read_codes
+from converter_codes import DC_CODES, FINE, figures
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# deck, codes taken from its run (first and count)
+PARTS = [
+    ("converter_dc", 0, len(DC_CODES)),
+    ("converter_ramp", 1, len(FINE)),
+]
+
+INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
+VALUE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.IGNORECASE)
+FAILURE = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|failed to load|"
+                     r"cannot open shared library", re.IGNORECASE)
+
+
+def expand(path):
+    """Lines of a project file, with its $ROOT includes written in place, as
+    ngspice does not expand $ROOT inside a model's file name."""
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            match = INCLUDE.match(line)
+            if match:
+                lines += expand(os.path.join(ROOT, match.group(1)))
+            else:
+                lines.append(line.replace("$ROOT", ROOT))
+    return lines
+
+
+def compose(deck, header, netlist):
+    """The part's deck behind the corner's header and cells, title line dropped."""
+    body = "".join(expand(deck)[1:])
+    return f"* {os.path.basename(deck)}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def read_values(log):
+    """Figures printed as name = number, and the first simulator failure."""
+    values = {}
+    with open(log) as handle:
+        for line in handle:
+            if FAILURE.search(line):
+                raise CodeError(f"{log}: {line.strip()}")
+            match = VALUE.match(line)
+            if match:
+                values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def require(values, name, log):
+    if name not in values:
+        raise CodeError(f"{log}: no value for {name}")
+    return values[name]
+
+
+def combine(parts):
+    """Figures from the runs' values and codes, in the order of PARTS."""
+    (dc_values, dc_codes), (ramp_values, ramp_codes) = parts
+    codes = []
+    for (_, first, count), part_codes in zip(PARTS, (dc_codes, ramp_codes)):
+        if len(part_codes) < first + count:
+            raise CodeError(f"{len(part_codes)} codes from a part that needs {first + count}")
+        codes += part_codes[first:first + count]
+    values, dc, ramp = figures(codes)
+    values["first_valid_frame"] = dc_values["first_valid_frame"]
+    values["top_min_v"] = min(dc_values["top_min_v"], ramp_values["top_min_v"])
+    values["test_entry_top_min_v"] = ramp_values["test_entry_top_min_v"]
+    return values, dc, ramp
+
+
+def main():
+    try:
+        header, netlist, folder = (os.environ[name] for name in
+                                   ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as missing:
+        fail(f"{missing} is not set")
+
+    # both parts at once, one thread each
+    runs = []
+    for name, _, _ in PARTS:
+        work = os.path.join(folder, name)
+        os.makedirs(work, exist_ok=True)
+        deck = os.path.join(work, "run.sp")
+        with open(deck, "w") as handle:
+            handle.write(compose(os.path.join(ROOT, "benches", name + ".sp"), header, netlist))
+        log = open(os.path.join(work, "run.log"), "w")
+        runs.append((work, log, subprocess.Popen(["ngspice", "-b", deck], cwd=work,
+                                                 stdout=log, stderr=subprocess.STDOUT)))
+
+    parts = []
+    try:
+        for (work, log, process), (name, _, _) in zip(runs, PARTS):
+            process.wait()
+            log.close()
+            if process.returncode != 0:
+                raise CodeError(f"{name}: ngspice exited with {process.returncode}")
+            values = read_values(log.name)
+            for needed in (("first_valid_frame", "top_min_v") if name == "converter_dc"
+                           else ("top_min_v", "test_entry_top_min_v")):
+                require(values, needed, log.name)
+            parts.append((values, read_codes(os.path.join(work, "codes.txt"))))
+        values, dc, ramp = combine(parts)
+    except CodeError as error:
+        for _, _, process in runs:
+            process.kill()
+        fail(str(error))
+
+    print("DC level codes: " + " ".join(str(code) for code in dc))
+    print("Ramp codes: " + " ".join(str(code) for code in ramp))
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

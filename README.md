@@ -63,20 +63,34 @@ from quantisation alone.
 ## 2 Use
 
 The converter bench at the typical corner, transistors with the logic under
-ngspice's d_cosim:
+ngspice's d_cosim. Its sixteen frames run as two transients at once, one for
+the DC levels and one for the ramp:
 
     make converter
+
+The drawn core (comparator and driver3, and a row of twenty drivers) is built
+into build/gds by one KLayout script, and `make layout-png` redraws the
+pictures in doc/:
+
+    make layout
 
 The test command that CI runs (Verilator lint, unit tests of the measurement
 scripts, then `signoff run` on every configuration in signoff/):
 
     make test
 
+Two sweeps run outside CI. `make -j8 crossings` runs the shortest bench of
+each block at the corner crossings of sweeps/sweeps.toml, and `make
+step-check` finds the comparator's trip point under the frame benches' time
+step control and under a 25 ps reference.
+
 The project needs ngspice 45 with d_cosim, Verilator, Python 3 with pytest,
-the IHP SG13G2 PDK under $PDK_ROOT, and the sign-off command `signoff`, which
-is installed on the build machine and not part of this repository. `signoff
-run` prints a verdict as its last line, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+a Python with KLayout's module (`$PYTHON_EXE`), the IHP SG13G2 PDK under
+$PDK_ROOT, and the sign-off command `signoff`, which is installed on the build
+machine and not part of this repository and runs KLayout, Magic and Netgen
+for the drawn cells. `signoff run` prints a verdict as its last line, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in signoff/pending.
 
 ## 3 Layout of the repository
 
@@ -86,8 +100,10 @@ The following table lists the folders.
 |---|---|
 | analog/ | one SPICE subcircuit a block, sar_core and the top level virtrim |
 | rtl/ | sar_ctrl and its d_cosim wrapper |
+| layout/ | the KLayout script that draws the comparator and driver3 |
 | benches/ | ngspice testbenches |
-| tools/ | measurement scripts that benches run, and the cdac netlist generator |
-| tests/ | unit tests of the measurement scripts |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes and bench run times |
+| tools/ | measurement scripts that benches run, the cdac netlist generator and the layout picture script |
+| tests/ | unit tests of the measurement scripts, and the planted faults |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| sweeps/ | the crossing corners and the step check, run outside CI |
+| doc/ | design review, design notes, bench run times and layout pictures |
