@@ -4,9 +4,33 @@
 * The pull-down of the boosted gate is a three-device stack whose upper gate
 * is the boost capacitor's top plate, so the middle node rides one threshold
 * below the gate while tracking and no device sees much more than VDDA.
-* The capacitor's bottom plate is grounded only after a delay, once the gate
-* has fallen, because grounding it earlier drags the input through the still
-* conducting switch.
+* The capacitor's bottom plate is grounded hard only after a delay, once the
+* gate has fallen, because grounding it earlier drags the input through the
+* still conducting switch.
+*
+* The switch is two devices in series. In hold their shared node floats to
+* where both leak alike, a few tens of mV above the lower terminal, so the
+* device on that side has a negative Vgs. At fast_hot this cuts the off
+* leakage with 1 V across the switch from 5.9 nA to 0.37 nA. Longer channels
+* leak more in this kit (halo implants), and a single narrow device stops
+* near 0.45 nA, so neither gets close.
+*
+* With the pair's higher on-resistance the plate lags the input for some
+* ns after SAMPLE rises, and a fast boost would put the boost and that lag
+* together across the plate-side device. XMinput is therefore long, so the
+* bottom plate of the boost capacitor, and with it the gate, climbs slowly
+* enough for the plate to follow.
+*
+* switch_mid holds well under 1 fF of its own, so the falling gate drags it
+* to between -0.3 and 0 V, where nothing restores it at -40 C. When the gate
+* is down, lift rises to about VDDA minus a threshold and the dummy's channel
+* draws that charge back, which leaves switch_mid between the sampled input
+* and about 0.5 V. lift stays below VDDA because at 85 C switch_mid follows
+* an input held at -0.1 V, and a dummy gate at VDDA would then see VDDA + 0.1 V.
+*
+* XMinput's long gate pulls the boost capacitor down with it at the hold
+* edge. The weak XMbottom_early holds the bottom plate from the hold edge on,
+* so it cannot fall below ground while the input stands at 1.1 V.
 
 .subckt bootstrap_switch in out sample vdda vss
 
@@ -27,18 +51,25 @@ XMnor_n1    start      hold       vss        vss  sg13_lv_nmos w=0.3u  l=0.13u a
 XMnor_n2    start      late       vss        vss  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCstart     start      vss        cap_cmim w=2u l=2u                                                         $ damps the kick from the hold edge
 
-* sampling switch
-XMswitch    out        gate       in         vss  sg13_lv_nmos w=3u    l=0.13u as=1.02p  ad=1.02p  ps=6.68u pd=6.68u $ Ron about 0.5 kOhm at slow_cold; wider leaks more at fast_hot
+* sampling switch, a series pair
+XMswitch_in  switch_mid gate       in         vss  sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ pair is 2 to 3 kOhm at slow_cold, SFDR sets the limit
+XMswitch_out out        gate       switch_mid vss  sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as XMswitch_in; minimum length leaks least per unit of Ron
+
+* switch_mid restore after the hold edge
+XMdummy     switch_mid lift       switch_mid vss  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ 0.5u lifts switch_mid by 0.2 to 0.45 V at slow_cold
+XMlift      hold_late  vdda       lift       vss  sg13_lv_nmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u $ lift stops a threshold below VDDA
+XMlift_off  lift       late       vss        vss  sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 4x XMlift, so its off current holds lift below VDDA at 85 C
 
 * boost capacitor and its charging devices
 XCboot      boot_top   boot_bottom cap_cmim w=16u l=16u                                                      $ 0.39 pF, boost ratio above 0.9 against the gate load
-XMinput     boot_bottom gate      in         vss  sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMinput     boot_bottom gate      in         vss  sg13_lv_nmos w=0.15u l=25u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, the boost takes tens of ns so the plate can follow
 XMbottom    boot_bottom hold_late vss        vss  sg13_lv_nmos w=4u    l=0.13u as=1.36p  ad=1.36p  ps=8.68u pd=8.68u $ holds the bottom plate near ground while the gate charges
+XMbottom_early boot_bottom hold   vss        vss  sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ holds boot_bottom above -0.05 V at the hold edge
 XMcharge    boot_top   gate       vdda       boot_top sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * top plate to gate
 XMtop       gate       top_gate   boot_top   boot_top sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ charges the switch gate in under 1 ns
-XMpullup_a  pullup_mid sample     vdda       vdda sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ stack keeps VDDA minus the input off one device
+XMpullup_a  pullup_mid sample     vdda       vdda sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow, its overlap kicks top_gate above VDDA as SAMPLE rises; the stack keeps VDDA minus the input off one device
 XMpullup_b  top_gate   vss        pullup_mid vdda sg13_lv_pmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ strong, a slow top_gate rise bends the hold error at low input
 XMstart     top_gate   start      vss        vss  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, its overlap kicks top_gate
 XMfollow    top_gate   gate       boot_bottom vss sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u

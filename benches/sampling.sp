@@ -70,6 +70,49 @@ Vground ground_src 0 PWL(0 0 {rise+2u} 0
 Rground ground_src ground_in 50
 Xground_buffer gnd_en ground_in vdda 0 sg13g2_buf_2
 
+* Every bottom plate holds VR, except in the stress run's test frames. There
+* the N array in frame 3, and the P array in frame 5, takes the largest test
+* pattern as the controller applies it: every bottom plate falls to VBETA half
+* a period after TOPGND rises, goes on to ground half a period later, and is
+* back at VR half a period after TOPGND falls. The plate then dips below
+* ground while its input still sits near 1.1 V.
+.param entry  = {rise+2u+357n}
+.param settle = {entry+357n}
+.param leave  = {rise+9u+357n}
+Vhin hin_src 0 PWL(0 0 1u {vdd}
++ {3*frame+entry} {vdd} {3*frame+entry+1n} {(1-stress)*vdd}
++ {3*frame+leave} {(1-stress)*vdd} {3*frame+leave+1n} {vdd})
+Rhin hin_src hin_in 50
+Xhin_buffer hin hin_in vdda 0 sg13g2_buf_2
+Vmidn midn_src 0 PWL(0 0
++ {3*frame+entry} 0 {3*frame+entry+1n} {stress*vdd}
++ {3*frame+settle} {stress*vdd} {3*frame+settle+1n} 0)
+Rmidn midn_src midn_in 50
+Xmidn_buffer midn midn_in vdda 0 sg13g2_buf_2
+Vhip hip_src 0 PWL(0 0 1u {vdd}
++ {5*frame+entry} {vdd} {5*frame+entry+1n} {(1-stress)*vdd}
++ {5*frame+leave} {(1-stress)*vdd} {5*frame+leave+1n} {vdd})
+Rhip hip_src hip_in 50
+Xhip_buffer hip hip_in vdda 0 sg13g2_buf_2
+Vmidp midp_src 0 PWL(0 0
++ {5*frame+entry} 0 {5*frame+entry+1n} {stress*vdd}
++ {5*frame+settle} {stress*vdd} {5*frame+settle+1n} 0)
+Rmidp midp_src midp_in 50
+Xmidp_buffer midp midp_in vdda 0 sg13g2_buf_2
+
+* The ladder is on from TOPGND's rise to the return to VR in both test frames.
+Vladder ladder_src 0 PWL(0 0 1u {vdd}
++ {3*frame+rise+2u} {vdd} {3*frame+rise+2u+1n} {(1-stress)*vdd}
++ {3*frame+leave} {(1-stress)*vdd} {3*frame+leave+1n} {vdd}
++ {5*frame+rise+2u} {vdd} {5*frame+rise+2u+1n} {(1-stress)*vdd}
++ {5*frame+leave} {(1-stress)*vdd} {5*frame+leave+1n} {vdd})
+Rladder ladder_src ladder_in 50
+Xladder_buffer ladder_en_b ladder_in vdda 0 sg13g2_buf_1
+
+* comparator clock low
+Rlow  low_in 0 50
+Xclock_buffer  clk low_in vdda 0 sg13g2_buf_1
+
 * ------------------------------------------------------------------------------
 * Switches, arrays and top-plate loads
 * ------------------------------------------------------------------------------
@@ -78,20 +121,64 @@ Xswitch_p     inp  topp sample vdda 0 bootstrap_switch
 Xswitch_n     inn  topn sample vdda 0 bootstrap_switch
 Xground_p     topp gnd_en 0 top_ground
 Xground_n     topn gnd_en 0 top_ground
-Xarray_p      topp vr vr vr vr vr vr vr vr vr vr vr cdac
-Xarray_n      topn vr vr vr vr vr vr vr vr vr vr vr cdac
-Xcomparator_p topp 0 cparasitic c=15f
-Xcomparator_n topn 0 cparasitic c=15f
+Xarray_p      topp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vr cdac
+Xarray_n      topn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vr cdac
+Xcomparator   topp topn clk dec decb vdda 0 comparator
+Xdec_load     dec_out  dec  vdda 0 sg13g2_buf_1
+Xdecb_load    decb_out decb vdda 0 sg13g2_buf_1
 Xwiring_p     topp 0 cparasitic c=25f
 Xwiring_n     topn 0 cparasitic c=25f
 
+* bottom-plate drivers
+Xladder       vr ladder_en_b vbeta 0 beta_ladder
+Xdriver_p9    hip midp bp9 vr vbeta vdda 0 driver3
+Xdriver_p8    hip midp bp8 vr vbeta vdda 0 driver3
+Xdriver_p7    hip midp bp7 vr vbeta vdda 0 driver3
+Xdriver_p6    hip midp bp6 vr vbeta vdda 0 driver3
+Xdriver_p5    hip midp bp5 vr vbeta vdda 0 driver3
+Xdriver_p4    hip midp bp4 vr vbeta vdda 0 driver3
+Xdriver_p3    hip midp bp3 vr vbeta vdda 0 driver3
+Xdriver_p2    hip midp bp2 vr vbeta vdda 0 driver3
+Xdriver_p1    hip midp bp1 vr vbeta vdda 0 driver3
+Xdriver_p0    hip midp bp0 vr vbeta vdda 0 driver3
+Xdriver_n9    hin midn bn9 vr vbeta vdda 0 driver3
+Xdriver_n8    hin midn bn8 vr vbeta vdda 0 driver3
+Xdriver_n7    hin midn bn7 vr vbeta vdda 0 driver3
+Xdriver_n6    hin midn bn6 vr vbeta vdda 0 driver3
+Xdriver_n5    hin midn bn5 vr vbeta vdda 0 driver3
+Xdriver_n4    hin midn bn4 vr vbeta vdda 0 driver3
+Xdriver_n3    hin midn bn3 vr vbeta vdda 0 driver3
+Xdriver_n2    hin midn bn2 vr vbeta vdda 0 driver3
+Xdriver_n1    hin midn bn1 vr vbeta vdda 0 driver3
+Xdriver_n0    hin midn bn0 vr vbeta vdda 0 driver3
+Xwire_p9      bp9 0 cparasitic c=30f
+Xwire_p8      bp8 0 cparasitic c=20f
+Xwire_p7      bp7 0 cparasitic c=10f
+Xwire_p6      bp6 0 cparasitic c=10f
+Xwire_p5      bp5 0 cparasitic c=10f
+Xwire_p4      bp4 0 cparasitic c=10f
+Xwire_p3      bp3 0 cparasitic c=10f
+Xwire_p2      bp2 0 cparasitic c=10f
+Xwire_p1      bp1 0 cparasitic c=10f
+Xwire_p0      bp0 0 cparasitic c=10f
+Xwire_n9      bn9 0 cparasitic c=30f
+Xwire_n8      bn8 0 cparasitic c=20f
+Xwire_n7      bn7 0 cparasitic c=10f
+Xwire_n6      bn6 0 cparasitic c=10f
+Xwire_n5      bn5 0 cparasitic c=10f
+Xwire_n4      bn4 0 cparasitic c=10f
+Xwire_n3      bn3 0 cparasitic c=10f
+Xwire_n2      bn2 0 cparasitic c=10f
+Xwire_n1      bn1 0 cparasitic c=10f
+Xwire_n0      bn0 0 cparasitic c=10f
+
 .save v(vdda) v(inp) v(inn) v(topp) v(topn) v(sample) v(gnd_en)
 .save v(xswitch_p.hold) v(xswitch_p.late) v(xswitch_p.hold_late) v(xswitch_p.nor_mid) v(xswitch_p.start)
-.save v(xswitch_p.gate) v(xswitch_p.boot_top) v(xswitch_p.boot_bottom) v(xswitch_p.top_gate)
-.save v(xswitch_p.pullup_mid) v(xswitch_p.stack_upper) v(xswitch_p.stack_lower)
+.save v(xswitch_p.switch_mid) v(xswitch_p.gate) v(xswitch_p.boot_top) v(xswitch_p.boot_bottom) v(xswitch_p.top_gate)
+.save v(xswitch_p.pullup_mid) v(xswitch_p.stack_upper) v(xswitch_p.stack_lower) v(xswitch_p.lift)
 .save v(xswitch_n.hold) v(xswitch_n.late) v(xswitch_n.hold_late) v(xswitch_n.nor_mid) v(xswitch_n.start)
-.save v(xswitch_n.gate) v(xswitch_n.boot_top) v(xswitch_n.boot_bottom) v(xswitch_n.top_gate)
-.save v(xswitch_n.pullup_mid) v(xswitch_n.stack_upper) v(xswitch_n.stack_lower)
+.save v(xswitch_n.switch_mid) v(xswitch_n.gate) v(xswitch_n.boot_top) v(xswitch_n.boot_bottom) v(xswitch_n.top_gate)
+.save v(xswitch_n.pullup_mid) v(xswitch_n.stack_upper) v(xswitch_n.stack_lower) v(xswitch_n.lift)
 
 .control
 set num_threads=1
@@ -101,8 +188,10 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 
 * The held difference is read 0.57 us after SAMPLE has fallen in frames 1
-* to 128. The 10 us step puts linearize on exactly those instants.
-tran 10u 1282.5u 12.5u 100n uic
+* to 128. The 10 us step puts linearize on exactly those instants. The held
+* plates need no step limit finer than 1 us, and the switch edges set their
+* own, much shorter steps.
+tran 10u 1282.5u 12.5u 1u uic
 let held = v(topp) - v(topn)
 linearize held
 wrdata samples.txt held
@@ -119,9 +208,11 @@ let worst = 0
 let zero = 0*v(vdda)
 
 * gate, drain and source of every device, in the order of the netlists
-set gates   = ( sample sample hold hold late late late hold hold late gate gate hold_late gate top_gate sample vss start gate boot_top vdda hold gnd_en )
-set drains  = ( hold hold late late hold_late hold_late nor_mid start start start out boot_bottom boot_bottom boot_top gate pullup_mid top_gate top_gate top_gate gate stack_upper stack_lower top )
-set sources = ( vdda vss vdda vss vdda vss vdda nor_mid vss vss in in vss vdda boot_top vdda pullup_mid vss boot_bottom stack_upper stack_lower vss vss )
+set gates   = ( sample sample hold hold late late late hold hold late gate gate lift vdda late gate hold_late hold gate top_gate sample vss start gate boot_top vdda hold gnd_en )
+set drains  = ( hold hold late late hold_late hold_late nor_mid start start start switch_mid out switch_mid hold_late lift boot_bottom boot_bottom boot_bottom boot_top gate pullup_mid top_gate top_gate top_gate gate stack_upper stack_lower top )
+set sources = ( vdda vss vdda vss vdda vss vdda nor_mid vss vss in switch_mid switch_mid lift vss in vss vss vdda boot_top vdda pullup_mid vss boot_bottom stack_upper stack_lower vss vss )
+set devices = ( hold_p hold_n late_p late_n delay_p delay_n nor_p1 nor_p2 nor_n1 nor_n2 switch_in switch_out dummy lift lift_off input bottom bottom_early charge top pullup_a pullup_b start follow stack_a stack_b stack_c clamp )
+set worst_device = none
 
 foreach side p n
   let node_vdda   = v(vdda)
@@ -131,7 +222,7 @@ foreach side p n
   let node_in     = v(in{$side})
   let node_out    = v(top{$side})
   let node_top    = v(top{$side})
-  foreach inner hold late hold_late nor_mid start gate boot_top boot_bottom top_gate pullup_mid stack_upper stack_lower
+  foreach inner hold late hold_late nor_mid start switch_mid lift gate boot_top boot_bottom top_gate pullup_mid stack_upper stack_lower
     let node_{$inner} = v(xswitch_{$side}.{$inner})
   end
   let index = 0
@@ -144,12 +235,15 @@ foreach side p n
     let drain_source = vecmax(abs(node_{$drain} - node_{$source}))
     if gate_source > worst
       let worst = gate_source
+      set worst_device = "$side $devices[$&index] gate-source"
     end
     if gate_drain > worst
       let worst = gate_drain
+      set worst_device = "$side $devices[$&index] gate-drain"
     end
     if drain_source > worst
       let worst = drain_source
+      set worst_device = "$side $devices[$&index] drain-source"
     end
   end
 end
@@ -160,6 +254,7 @@ if finish > 69.9e-6
   let over_vdda = worst - vecmax(v(vdda))
   echo "max_device_v = $&worst"
   echo "device_over_vdda_v = $&over_vdda"
+  echo "largest: $worst_device"
 else
   echo "stress run stopped at $&finish s"
 end
