@@ -105,7 +105,7 @@ test: lint unit signoff
 # The shortest bench of each block at the corner crossings, once outside CI.
 # Run with make -j; each pair of corner and bench is one single-thread run.
 CROSSINGS       := ff_low_hot ss_high_cold ss_low_hot ff_slow_passives ss_fast_passives
-CROSSING_BENCHES := sampling hold_error comparator_noise comparator_offset carry power
+CROSSING_BENCHES := sampling switch_stress hold_error comparator_noise comparator_offset carry power
 CROSSING_RUNS   := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),crossing-$(corner)-$(bench)))
 
 .PHONY: crossings step-check $(CROSSING_RUNS)

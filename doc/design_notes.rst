@@ -107,13 +107,74 @@ The first cuts of the bootstrapped switch failed in the following ways.
 8 Off-state leakage at fast_hot
 ===============================
 
-The sampling switch leaks about 5.9 nA with 1 V across it at fast_hot
-(94 pA at typical), and top_ground about 4.7 nA, against budgets of 50 and
-30 pA. At 85 C in the ff corner the kit's low-voltage NMOS leaks 0.5 to 1.5
-nA per um, and longer channels leak more, so no first-cut size meets the
-budget. The converter misses dc_levels_inl and ramp_rise at fast_hot for
-this reason. Both rows stand in the pending list until the corner work
-closes the leakage.
+The first sampling switch leaked 5.9 nA with 1 V across it at fast_hot
+(94 pA at typical), and top_ground 2.9 nA from a plate at 0.5 V, against
+budgets of 50 and 30 pA. The leak followed decision 1, and the first CI run
+missed dc_levels_inl (3.57 LSB) and ramp_rise (5 LSB) at fast_hot. In this
+kit longer channels leak more, so the usual remedy fails. Operating points of
+the off switch at fast_hot with 1 V across gave the following leaks, with
+the on-resistance at slow_cold for inputs from 0 to 1 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Leak
+     - Ron at slow_cold
+   * - one 3 um device (first cut)
+     - 5.9 nA
+     - 0.30 to 0.44 kOhm
+   * - one 1 um device
+     - 1.54 nA
+     - 1.0 to 1.5 kOhm
+   * - one 0.3 um device
+     - 0.45 nA
+     - 3.6 to 5.6 kOhm
+   * - 1 um device, 0.5 um and 4 um long
+     - 11.4 and 4.8 nA
+     - not run
+   * - two 1 um devices in series (chosen)
+     - 0.37 nA
+     - 2.0 to 3.0 kOhm
+   * - three 1 um devices in series
+     - 0.21 nA
+     - 2.9 to 4.4 kOhm
+   * - four 0.5 um devices in series
+     - 0.075 nA
+     - 8 to 11.5 kOhm
+
+In a series pair the shared node floats in hold to where both devices leak
+alike, a few tens of mV above the lower terminal, so the device on that side
+has a negative gate-source voltage. The pair keeps SFDR near 100 dB. With it
+the converter at fast_hot gave INL 0.43 LSB and a ramp-rise error of 1 LSB
+(block run of the converter bench at fast_hot).
+
+top_ground could not follow. A pair of the same on-resistance leaks 2.4 nA
+from a plate at 0.5 V and three in series 2.8 nA, and a narrower device lets
+the plate dip further when a test pattern lands. With its gate at ground it
+stays near 2.9 nA, and it now sets the hold error: 5.37 LSB at fast_hot on
+the hold-error bench, 2 LSB of error in the mid-scale carry step. Reaching
+the budget needs a gate below ground in hold, a shorter conversion, or plates
+kept off 0 V, each a change of the plan. Both rows stand in the pending list
+with this first attempt.
+
+The pair brought three failures of its own, all fixed:
+
+* The pair's higher on-resistance let the plate lag the input for some ns
+  after SAMPLE rose, and the fast boost put boost and lag together across the
+  plate-side device, 0.20 V over the limit at fast_hot and 0.26 V at
+  slow_cold. XMinput is now 0.15/25 um, so the boost takes tens of ns.
+* The falling gate pulled the shared node to between -0.30 and 0 V, where
+  nothing restores it at -40 C, and a later 1.1 V input put 1.26 V across the
+  input-side device. The smallest MIM capacitor on that node (2 fF) pushed
+  it to +1.2 V, and a dummy device driven from the delayed hold signal put
+  1.42 V on its own gate at fast_hot. The dummy is now driven by a node that
+  rises after the gate has fallen and stops a threshold below VDDA, which
+  leaves the shared node between -0.11 and 0.47 V at slow_cold.
+* XMinput's long gate dragged the boost capacitor's bottom plate to -0.16 V
+  at the hold edge. A 1 um device driven by the hold signal now holds it.
+* At ss, 1.32 V and -40 C the overlap of XMpullup_a kicked top_gate to
+  1.385 V as SAMPLE rose. XMpullup_a is now 0.3 um wide.
 
 9 Comparator
 ============
@@ -192,3 +253,14 @@ whose corners are breakpoints every 1 ns from 5 ns before each rising clock
 edge to 25 ns after it. With these windows the trip point is 434 uV under
 both a 10 ns and a 2.5 ns limit, within 16 uV of the reference, and the carry
 bench at typical took 320 s against 333 s without them.
+
+14 The sampling bench took seven minutes a corner
+================================================
+
+Loading the plates with the comparator and twenty drivers took the sampling
+bench from 46 s to about 400 s a corner, 89% of it in device evaluation of
+the static drivers. One driver a side in their place gave 107.4 dB of SFDR at
+typical against 101.8 dB with twenty, because the twenty drivers' junctions
+on the bottom plates distort too, so the twenty drivers stay. The stress run
+for the device voltages is now a bench of its own (about 30 s), and the
+sine's step limit is 1 us, which changed SFDR by 0.1 dB.

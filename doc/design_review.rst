@@ -241,7 +241,9 @@ with the fix made and the test that covers each.
      - Every bench held the input common mode at VR/2, and a common mode
        50 mV low takes the plates below ground at the end of a conversion.
      - moderate
-     - The input common-mode range is stated as 0.45 to 0.55 V.
+     - The input common-mode range is stated as 0.475 to 0.55 V. At 0.45 V
+       the carry step at fast_hot grew from 2 to 4 LSB (carry bench, block
+       runs), and at 0.55 V it fell to 1 LSB.
      - Carry bench at fast_hot with the common mode at both ends: offset,
        gain error and the carry step (project rows common_mode_offset,
        common_mode_gain_error and common_mode_carry_step). Built.

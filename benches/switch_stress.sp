@@ -1,0 +1,85 @@
+Virtrim switch stress: 10% beyond full scale and test-mode entry
+* ------------------------------------------------------------------------------
+* switch_stress.sp    Switch device voltages, input beyond full scale
+* ------------------------------------------------------------------------------
+
+.option method=gear reltol=1e-4
+
+.include $ROOT/benches/sampling_fixture.spice
+
+.param stress = 1
+
+.save v(vdda) v(inp) v(inn) v(topp) v(topn) v(sample) v(gnd_en)
+.save v(xswitch_p.hold) v(xswitch_p.late) v(xswitch_p.hold_late) v(xswitch_p.nor_mid) v(xswitch_p.start)
+.save v(xswitch_p.switch_mid) v(xswitch_p.gate) v(xswitch_p.boot_top) v(xswitch_p.boot_bottom) v(xswitch_p.top_gate)
+.save v(xswitch_p.pullup_mid) v(xswitch_p.stack_upper) v(xswitch_p.stack_lower) v(xswitch_p.lift)
+.save v(xswitch_n.hold) v(xswitch_n.late) v(xswitch_n.hold_late) v(xswitch_n.nor_mid) v(xswitch_n.start)
+.save v(xswitch_n.switch_mid) v(xswitch_n.gate) v(xswitch_n.boot_top) v(xswitch_n.boot_bottom) v(xswitch_n.top_gate)
+.save v(xswitch_n.pullup_mid) v(xswitch_n.stack_upper) v(xswitch_n.stack_lower) v(xswitch_n.lift)
+
+.control
+set num_threads=1
+
+* ------------------------------------------------------------------------------
+* Device voltages, 10% beyond full scale
+* ------------------------------------------------------------------------------
+
+tran 10u 70u 0 100n uic
+let finish = time[length(time)-1]
+let worst = 0
+let zero = 0*v(vdda)
+
+* gate, drain and source of every device, in the order of the netlists
+set gates   = ( sample sample hold hold late late late hold hold late gate gate lift vdda late gate hold_late hold gate top_gate sample vss start gate boot_top vdda hold gnd_en )
+set drains  = ( hold hold late late hold_late hold_late nor_mid start start start switch_mid out switch_mid hold_late lift boot_bottom boot_bottom boot_bottom boot_top gate pullup_mid top_gate top_gate top_gate gate stack_upper stack_lower top )
+set sources = ( vdda vss vdda vss vdda vss vdda nor_mid vss vss in switch_mid switch_mid lift vss in vss vss vdda boot_top vdda pullup_mid vss boot_bottom stack_upper stack_lower vss vss )
+set devices = ( hold_p hold_n late_p late_n delay_p delay_n nor_p1 nor_p2 nor_n1 nor_n2 switch_in switch_out dummy lift lift_off input bottom bottom_early charge top pullup_a pullup_b start follow stack_a stack_b stack_c clamp )
+set worst_device = none
+
+foreach side p n
+  let node_vdda   = v(vdda)
+  let node_vss    = zero
+  let node_sample = v(sample)
+  let node_gnd_en = v(gnd_en)
+  let node_in     = v(in{$side})
+  let node_out    = v(top{$side})
+  let node_top    = v(top{$side})
+  foreach inner hold late hold_late nor_mid start switch_mid lift gate boot_top boot_bottom top_gate pullup_mid stack_upper stack_lower
+    let node_{$inner} = v(xswitch_{$side}.{$inner})
+  end
+  let index = 0
+  foreach gate $gates
+    let index = index + 1
+    set drain = $drains[$&index]
+    set source = $sources[$&index]
+    let gate_source  = vecmax(abs(node_{$gate} - node_{$source}))
+    let gate_drain   = vecmax(abs(node_{$gate} - node_{$drain}))
+    let drain_source = vecmax(abs(node_{$drain} - node_{$source}))
+    if gate_source > worst
+      let worst = gate_source
+      set worst_device = "$side $devices[$&index] gate-source"
+    end
+    if gate_drain > worst
+      let worst = gate_drain
+      set worst_device = "$side $devices[$&index] gate-drain"
+    end
+    if drain_source > worst
+      let worst = drain_source
+      set worst_device = "$side $devices[$&index] drain-source"
+    end
+  end
+end
+
+* A stress run that stopped early would understate the figure, so none is
+* printed then.
+if finish > 69.9e-6
+  let over_vdda = worst - vecmax(v(vdda))
+  echo "max_device_v = $&worst"
+  echo "device_over_vdda_v = $&over_vdda"
+  echo "largest: $worst_device"
+else
+  echo "stress run stopped at $&finish s"
+end
+.endc
+
+.end
