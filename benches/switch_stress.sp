@@ -24,7 +24,7 @@ set num_threads=1
 * Device voltages, 10% beyond full scale
 * ------------------------------------------------------------------------------
 
-tran 10u 70u 0 100n uic
+tran 10u 70u 0 20n uic
 let finish = time[length(time)-1]
 let worst = 0
 let zero = 0*v(vdda)

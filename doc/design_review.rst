@@ -253,3 +253,66 @@ with the fix made and the test that covers each.
      - minor
      - Frames are counted from the release of RST_N.
      - first_valid_frame and startup_first_valid. Built.
+
+4 Review of the sampling-switch change
+======================================
+
+The series-pair sampling switch, with its slow boost and the restored middle
+node, and driver3's VR switch on its own n-well were reviewed against the
+plan by working cases through them in short transistor runs. The findings
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - SR1
+     - The stress run at ss, 1.32 V and -40 C stopped at 0.283 us with a
+       time step too small, so switch_voltage_high_boost could not be
+       measured. The first switch ran to the end.
+     - moderate
+     - The stress run's step limit is 20 ns instead of 100 ns.
+     - switch_voltage_high_boost. Fixed.
+   * - SR2
+     - At slow_cold a sample held at -0.1 V followed by an input rising to
+       1.1 V leaves the shared node at -0.087 V, and the input-side device
+       sees 1.187 V, above VDDA + 0.1 V. The first switch saw about 1.2 V in
+       the same case. The stress run never holds a low sample against a high
+       input.
+     - moderate
+     - A weak device that holds the shared node near 0.4 to 0.5 V in hold,
+       and a frame of that case in the stress run.
+     - Not built. Listed in the pending list.
+   * - SR3
+     - The pair's on-resistance at slow_cold is 2.1 to 4.1 kOhm over the
+       input range, against the plan's 1 kOhm and Ron x C_T of 5 ns
+       (10.8 to 20.6 ns). The plate still settles within 1 uV in 0.4 us of
+       the 1.43 us window, and SFDR at 10 kHz is 88 dB or more, but the
+       2 kOhm spread with input is about 10 ns of input-dependent delay, which
+       a tone near Nyquist would show.
+     - moderate
+     - Either a near-Nyquist SFDR case and a new tracking budget in the plan,
+       or a wider pair with more leakage.
+     - Not built. Listed in the pending list.
+   * - SR4
+     - The switch alone still leaks 0.39 nA into a plate at 0 V with the
+       input at 1.0 V at fast_hot (0.40 LSB over 10 us at full scale, against
+       0.1 LSB), and 5.0 nA into a plate at -0.1 V with the input at 1.1 V.
+       LR1 stays open.
+     - serious
+     - A defined bias on the shared node in hold (SR2) also gives the
+       plate-side device a negative gate-source voltage.
+     - hold_error, in the pending list.
+
+The review found sound: tracking at slow_cold within 1 uV by 0.4 us for steps
+from -0.1 to 1.1 V, SFDR of 99.4 dB at slow_cold and 88.4 dB at fast_hot,
+charge injection of -0.58 to -0.32 mV at slow_cold and -1.31 to -0.54 mV at
+fast_hot over the input range (about half the first switch's, and mostly a
+gain term), no disturbance of the held plate by the restoring device, and
+every device within VDDA + 0.1 V in the stress run at slow_cold and fast_hot.
+It did not run the converter bench or the start-up rows.
