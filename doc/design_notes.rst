@@ -264,3 +264,14 @@ typical against 101.8 dB with twenty, because the twenty drivers' junctions
 on the bottom plates distort too, so the twenty drivers stay. The stress run
 for the device voltages is now a bench of its own (about 30 s), and the
 sine's step limit is 1 us, which changed SFDR by 0.1 dB.
+
+15 Switch stress at a low supply and 85 C
+=========================================
+
+The crossing sweep (Virtrim corner crossings, section 2) found the sampling
+switch 0.109 V above VDDA at ff, 1.08 V, 85 C and 0.119 V at ss, 1.08 V,
+85 C, against 0.1 V. There a 1.1 V input stands above VDDA. At ff the input
+node behind the 1 kOhm source reached 1.15 V as SAMPLE rose while the boost
+capacitor's bottom plate sat at -0.03 V, so XMinput carried 1.19 V. A 2 um
+XMbottom_early in place of 1 um did not change it. Both cases are kept as
+rows and stand in the pending list until the switch is mended.

@@ -226,8 +226,10 @@ with the fix made and the test that covers each.
      - moderate
      - The stress run follows the controller's test-entry sequence, and ss
        at 1.32 V and -40 C is a row of its own.
-     - switch_voltage at every corner and switch_voltage_high_boost.
-       Built.
+     - switch_voltage at every corner and switch_voltage_high_boost, met
+       (0.085 and 0.072 V in the CI run on f4333c7). The crossing sweep added
+       switch_voltage_low_supply and switch_voltage_slow_hot, which miss at
+       a 1.08 V supply and 85 C and stand in the pending list.
    * - LR6
      - A comparator decision moved with the time step, and the frame benches
        let the step grow to 10 ns.

@@ -20,45 +20,66 @@ the capacitor weights. No analog element is trimmed. A 1.0 V reference and a
 
 ## 1 Results
 
-The figures below come from the clean-clone run of the CI script
-(`bash .ci/run`, which ends in `signoff run signoff/virtrim.toml` with
-signoff 1.6c) on 21 December 2026, on commit a7dce9e.
-Every block is on transistors as a schematic with estimated wire loads, and
-the logic runs under d_cosim. No layout is drawn yet, so no figure comes from
-an extracted netlist, and the real-number model does not exist yet. Worst
-means the worst of the typical, slow_cold and fast_hot corners, or of 30
-mismatch samples at typical. The verdict of that run was SIGNOFF OPEN, with
-every failing row in signoff/pending.
+The figures below come from a clean-clone run of the CI script (`bash
+.ci/run` with an empty HOME, which ends in `signoff run` on
+signoff/core.toml and signoff/virtrim.toml with signoff 1.6c) on 22 December
+2026, on commit f4333c7. The comparator and the twenty drivers are drawn, and
+every converter-level bench simulates them extracted from their layout, with
+capacitance, while the switches, top_ground, arrays and ladder stay schematic
+with estimated wire loads. In the Source column, extracted means that the
+comparator and drivers came from their layouts and every other block from
+its schematic. The logic runs under d_cosim, and the real-number model does not exist yet.
+Worst means the worst of the typical, slow_cold and fast_hot corners, or of
+30 mismatch samples at typical. The verdicts were SIGNOFF PASS for the drawn
+core and SIGNOFF OPEN for the converter, with every failing row in
+signoff/pending.
 
 | Row | Limit | Worst | Where | Source | State |
 |---|---|---|---|---|---|
-| function_typical, code error | at most 12 LSB | 5 LSB | typical | schematic | met |
-| function, code error | at most 12 LSB | 6.5 LSB | fast_hot | schematic | met |
-| dc_levels_inl | at most 3 LSB | 3.57 LSB | fast_hot | schematic | missed at fast_hot, 0.43 LSB at typical |
-| offset | -8 to 8 LSB | -2 LSB | sample 10 | schematic | met |
-| gain_error | -2 to 2% | 1.23% | sample 10 | schematic | met |
-| comparator_noise | at most 600 uV | 358 uV | fast_hot, 0 V CM | schematic, .noise estimate | met on the schematic, extraction pending |
-| sampling_sfdr | at least 68 dB | 84.3 dB | fast_hot | schematic | met |
-| analog_power | at most 5 uW | 0.50 uW | typical | schematic | met |
+| function_typical, code error | at most 12 LSB | 5 LSB | typical | extracted | met |
+| function, code error | at most 12 LSB | 5 LSB | every corner | extracted | met |
+| dc_levels_inl | at most 3 LSB | 0.86 LSB | fast_hot | extracted | met, 0.43 LSB at typical |
+| offset | -8 to 8 LSB | -2.5 LSB | sample 6 | extracted | met |
+| gain_error | -2 to 2% | 1.23% | sample 12 | extracted | met, 0.77% margin |
+| comparator_noise | at most 600 uV | 296 uV | fast_hot | extracted, .noise estimate | met |
+| sampling_sfdr | at least 68 dB | 88.4 dB | fast_hot | extracted comparator and drivers as loads | met |
+| analog_power | at most 5 uW | 0.66 uW | typical | extracted | met |
 | dnl_after_cal, ramp_dnl_error, enob_after_cal, model_agreement | | | | model | model not built |
 | logic_bench, logic_unknowns, flow_setup, flow_hold, flow_route | | | | | not built |
 
-The project adds rows of its own, from the design review. They are listed in
-the following table, from the same run.
+The drawn core's own configuration passed DRC and LVS for both cells, and
+its noise row read 296 uV at fast_hot on the extracted comparator. The
+project adds rows of its own, from the design reviews and the crossing
+sweep. They are listed in the following table, from the same run.
 
 | Row | Limit | Worst | Where | State |
 |---|---|---|---|---|
-| ramp_rise | at most 1 LSB | 5 LSB | fast_hot | missed at fast_hot, 1 LSB at typical and slow_cold |
-| top_plate_min | at least -0.2 V | -0.063 V | fast_hot | met, -0.050 V at slow_cold |
+| ramp_rise | at most 1 LSB | 1 LSB | fast_hot | met, 0 LSB at typical and slow_cold |
+| top_plate_min | at least -0.2 V | -0.047 V | fast_hot | met |
 | first_valid_frame | exactly 2 | 2 | every corner | met |
-| ladder_off | at most 10 nA | 0.38 nA | fast_hot | met |
-| switch_voltage | at most 0.1 V above VDDA | 0.099 V | fast_hot | met |
+| ladder_off | at most 10 nA | 0.037 nA | fast_hot | met |
+| switch_voltage | at most 0.1 V above VDDA | 0.085 V | typical | met |
+| switch_voltage_high_boost | at most 0.1 V above VDDA | 0.072 V | ss, 1.32 V, -40 C | met |
+| switch_voltage_low_supply | at most 0.1 V above VDDA | 0.109 V | ff, 1.08 V, 85 C | missed, pending |
+| comparator_offset_shift | at most 1 mV | 0.375 mV | sample 2 | met |
+| carry_step | at most 1 LSB | 2 LSB | fast_hot | missed, pending |
+| hold_error | at most 0.1 LSB | 5.38 LSB | fast_hot | missed, pending |
+| startup_first_valid, startup_offset, startup_gain_error | 2, -8 to 8 LSB, -2 to 2% | 2, -0.5 LSB, 1.12% | fast_hot, VR 10 us ahead and behind | met |
+| startup_vr_current | at most 20 uA | 8.6 uA | fast_hot, VR ahead | met |
+| common_mode_offset, common_mode_gain_error | -8 to 8 LSB, -2 to 2% | -0.5 LSB, 1.23% | fast_hot, 0.475 and 0.55 V | met |
+| common_mode_carry_step | at most 1 LSB | 2 LSB | fast_hot, 0.475 V | missed, pending |
 
-Both misses at fast_hot come from the off-state leakage of the sampling switch
-and the top-plate ground switch, about 6 and 5 nA at 85 C in the ff corner.
-Note that each ramp point lies exactly on a code transition (its ideal code
-from the ramp equation ends in .5), so a ramp-rise error of 1 LSB can come
-from quantisation alone.
+A later row, switch_voltage_slow_hot (ss, 1.08 V, 85 C), was added after
+that run from the crossing sweep. A run of that row alone read 0.119 V, and
+it stands in the pending list.
+
+The misses at fast_hot come from top_ground, which still leaks 2.9 nA from a
+plate at 0.5 V, while the sampling switch was brought from 5.9 to about
+0.4 nA by a series pair. Against the first converter, INL at fast_hot fell
+from 3.57 to 0.86 LSB and the ramp-rise error from 5 to 1 LSB, and the codes
+for the centres of 511 and 512 moved from 509 and 515 to 510 and 513. The
+crossing results are in the document Virtrim corner crossings, and the
+bench times in Virtrim bench run times.
 
 ## 2 Use
 
