@@ -67,7 +67,7 @@ limits are those of the rows that use each figure.
      - 116.6
      - 103.5
      - 93.6
-     - not finished
+     - 96.5
    * - switch_stress.device_over_vdda_v (at most 0.1)
      - 0.109, missed
      - 0.072
@@ -97,25 +97,25 @@ limits are those of the rows that use each figure.
      - 0, 0, 0
      - 0, 0, 0
      - 2, 2, 1, missed
-     - not finished
+     - 0, 0, 0
    * - carry.offset_lsb and gain_error_pct at 0.5 V (-8 to 8, -2 to 2)
      - -0.5, 1.12
      - -0.5, 1.12
      - -0.5, 1.12
      - 0, 1.00
-     - not finished
+     - 0, 1.23
    * - power.analog_uw (at most 5 at typical)
      - 0.82
      - 0.76
      - 0.63
-     - not finished
-     - not finished
+     - 1.13
+     - 0.56
    * - power.ladder_off_na (at most 10)
      - 1.11
      - 0.0005
      - 0.025
-     - not finished
-     - not finished
+     - 0.037
+     - 0.0002
 
 3 Findings
 ==========
