@@ -30,13 +30,13 @@
 .param trelease  = {3u+tstart}
 .param t0        = {period/2+6*period+tstart}
 .param vcm       = {vref/2}
+.param lsb       = {2*vref/1024}
 
 * step windows at every rising clock edge
 .param window_start  = {period/2-5n}
 .param window_step   = 1n
 .param window_period = {period}
 .include $ROOT/benches/step_windows.spice
-.param lsb       = {2*vref/1024}
 
 * ------------------------------------------------------------------------------
 * Supplies
