@@ -2,13 +2,12 @@
 Virtrim bench run times
 =======================
 
-The wall times below were taken from the run folders of the clean-clone run
-of the CI script on 22 December 2026, on commit f4333c7, on an 8-core machine.
-signoff ran up to eight benches at once, the converter bench runs two
-single-thread transients at once, and the crossing sweep ran two more
-simulations beside it, so up to thirteen simulations shared the eight cores
-and every time below is longer than the same run on an idle core. The whole
-CI script took 56 minutes.
+The wall times below were taken from the run folders of a clean-clone run of
+the CI script on 22 December 2026, on commit a526d78, on an 8-core machine
+with nothing else running. signoff ran up to eight benches at once, and the
+converter bench runs two single-thread transients at once, so up to eleven
+simulations shared the eight cores and each time is somewhat longer than the
+same run on an idle core. The whole CI script took 37 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -20,60 +19,60 @@ CI script took 56 minutes.
      - Core-minutes
    * - converter (two transients a run)
      - 3 corners
-     - 1,563 s
-     - 1,558 s
-     - 156
+     - 1,096 s
+     - 1,079 s
+     - 108
    * - offset_gain
      - 30 mismatch samples
-     - 503 s
-     - 364 s
-     - 182
+     - 338 s
+     - 250 s
+     - 125
    * - comparator_offset
      - 30 mismatch samples
-     - 87 s
-     - 63 s
-     - 31
+     - 39 s
+     - 37 s
+     - 18
    * - sampling
      - 3 corners
-     - 582 s
-     - 506 s
-     - 25
+     - 351 s
+     - 340 s
+     - 17
    * - carry
      - fast_hot, three common modes
-     - 557 s
-     - 459 s
-     - 23
+     - 304 s
+     - 300 s
+     - 15
    * - power
      - typical and fast_hot
-     - 634 s
-     - 613 s
-     - 20
+     - 370 s
+     - 367 s
+     - 12
    * - startup
      - fast_hot, two supply orders
-     - 323 s
-     - 303 s
-     - 10
+     - 214 s
+     - 206 s
+     - 7
    * - hold_error
      - 3 corners
-     - 166 s
-     - 163 s
-     - 8
+     - 101 s
+     - 90 s
+     - 5
    * - switch_stress
-     - 3 corners and two crossings
-     - 83 s
-     - 66 s
-     - 6
+     - 3 corners and three crossings
+     - 43 s
+     - 41 s
+     - 4
    * - comparator_noise (both configurations)
      - 6 runs
-     - 52 s
      - 43 s
+     - 38 s
      - 4
 
-Runs on an otherwise idle machine during the work took 181 s for one
-offset_gain sample, 12 to 13.5 minutes for each converter transient, 123 s for
-the sampling bench with one driver a side and about 400 s with twenty, 320 s
-for the carry bench, 30 s for switch_stress and 80 to 94 s for hold_error.
-From those, the whole CI needs about 250 core-minutes, above the 200 that a
-two-core machine can run within its two hours. offset_gain (about 90
-core-minutes) and the converter (about 75) are the largest parts, and both
+The sum is about 315 core-minutes as measured under that load. Runs on an
+otherwise idle core took 181 s for one offset_gain sample and 12 to 13.5
+minutes for each converter transient, which puts the whole CI near 250
+core-minutes. That is above the 200 that a two-core machine can run within
+its two hours. offset_gain and the converter are the largest parts, and both
 slowed by about a third when the drawn cells were first simulated extracted.
+An earlier clean-clone run, on commit f4333c7 with two crossing simulations
+beside it, took 56 minutes.
