@@ -19,14 +19,31 @@
 * ns after SAMPLE rises, and a fast boost would put the boost and that lag
 * together across the plate-side device. XMinput is therefore long, so the
 * bottom plate of the boost capacitor, and with it the gate, climbs slowly
-* enough for the plate to follow.
+* enough for the plate to follow. XMtop is narrow for a related reason. A
+* fast first step of the gate couples through XMinput's long gate into the
+* input node behind the 1 kOhm source, and with XMtop at 2 um that node
+* reached 1.16 V while boot_bottom was still at -0.04 V (ff, 1.08 V, 85 C).
+* The narrow XMtop in turn loads top_gate less, so XCtop_gate takes the kick
+* that the overlaps of XMpullup_a and XMstart put on top_gate as SAMPLE rises.
 *
-* switch_mid holds well under 1 fF of its own, so the falling gate drags it
-* to between -0.3 and 0 V, where nothing restores it at -40 C. When the gate
-* is down, lift rises to about VDDA minus a threshold and the dummy's channel
-* draws that charge back, which leaves switch_mid between the sampled input
-* and about 0.5 V. lift stays below VDDA because at 85 C switch_mid follows
-* an input held at -0.1 V, and a dummy gate at VDDA would then see VDDA + 0.1 V.
+* The falling gate drags switch_mid down, to -0.2 V with a sample at -0.1 V,
+* where nothing restores it at -40 C. When the gate is down, lift rises to about
+* VDDA minus a threshold and the dummy's channel draws that charge back,
+* which leaves switch_mid between the sampled input and about 0.5 V. lift
+* stays below VDDA because at 85 C switch_mid follows an input held at
+* -0.1 V, and a dummy gate at VDDA would then see VDDA + 0.1 V. lift is held
+* only weakly in hold, and as SAMPLE rises switch_mid climbs with the input
+* before XMlift_off turns on. The dummy's channel couples that climb into
+* lift, which went 0.12 V above VDDA at ss, 1.08 V, 85 C before XClift was
+* added.
+*
+* In hold switch_mid floats, so a sample held at -0.1 V followed by an
+* input of 1.1 V put 1.19 V across XMswitch_in. XCstep couples input steps
+* into switch_mid, which then rises with the input, and XMswitch_in carries
+* 0.70 V in that case at slow_cold. Its cost is charge on the held plate: a
+* 1 V rise of the input just after the hold edge sends about 0.85 fC more
+* into a plate at 0 V over a conversion at fast_hot (4.3 against 3.4 fC).
+* A falling input is not affected.
 *
 * XMinput's long gate pulls the boost capacitor down with it at the hold
 * edge. The weak XMbottom_early holds the bottom plate from the hold edge on,
@@ -52,13 +69,15 @@ XMnor_n2    start      late       vss        vss  sg13_lv_nmos w=0.3u  l=0.13u a
 XCstart     start      vss        cap_cmim w=2u l=2u                                                         $ damps the kick from the hold edge
 
 * sampling switch, a series pair
-XMswitch_in  switch_mid gate       in         vss  sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ pair is 2 to 3 kOhm at slow_cold, SFDR sets the limit
+XMswitch_in  switch_mid gate       in         vss  sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ pair is 2.2 to 3.8 kOhm at slow_cold, SFDR sets the limit
 XMswitch_out out        gate       switch_mid vss  sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as XMswitch_in; minimum length leaks least per unit of Ron
+XCstep      in         switch_mid cap_cmim w=1.14u l=1.15u                                                $ smallest MIM the kit allows (width 1.14 um, area 1.3 um2)
 
 * switch_mid restore after the hold edge
-XMdummy     switch_mid lift       switch_mid vss  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ 0.5u lifts switch_mid by 0.2 to 0.45 V at slow_cold
+XMdummy     switch_mid lift       switch_mid vss  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ 0.5u lifts switch_mid by about 0.1 V at slow_cold, against XCstep
 XMlift      hold_late  vdda       lift       vss  sg13_lv_nmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u $ lift stops a threshold below VDDA
 XMlift_off  lift       late       vss        vss  sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 4x XMlift, so its off current holds lift below VDDA at 85 C
+XClift      lift       vss        cap_cmim w=4u l=4u                                                         $ about 24 fF against the dummy's channel
 
 * boost capacitor and its charging devices
 XCboot      boot_top   boot_bottom cap_cmim w=16u l=16u                                                      $ 0.39 pF, boost ratio above 0.9 against the gate load
@@ -68,10 +87,11 @@ XMbottom_early boot_bottom hold   vss        vss  sg13_lv_nmos w=1u    l=0.13u a
 XMcharge    boot_top   gate       vdda       boot_top sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * top plate to gate
-XMtop       gate       top_gate   boot_top   boot_top sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ charges the switch gate in under 1 ns
+XMtop       gate       top_gate   boot_top   boot_top sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ narrow, a fast first step of the gate kicks the input node
 XMpullup_a  pullup_mid sample     vdda       vdda sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow, its overlap kicks top_gate above VDDA as SAMPLE rises; the stack keeps VDDA minus the input off one device
 XMpullup_b  top_gate   vss        pullup_mid vdda sg13_lv_pmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ strong, a slow top_gate rise bends the hold error at low input
 XMstart     top_gate   start      vss        vss  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, its overlap kicks top_gate
+XCtop_gate  top_gate   vss        cap_cmim w=1.14u l=1.15u                                                $ smallest MIM, stands in for the gate load XMtop lost
 XMfollow    top_gate   gate       boot_bottom vss sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 
 * gate pull-down stack

@@ -70,7 +70,7 @@ Rq0 test_q0 0 50
 
 .control
 set num_threads=1
-option method=trap reltol=1e-4
+option method=trap reltol=1e-3 trtol=1
 tran 10n 96u
 
 * top plates after start-up, and in the first test frame

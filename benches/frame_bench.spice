@@ -33,6 +33,10 @@
 .param lsb       = {2*vref/1024}
 
 * step windows at every rising clock edge
+* The including decks run with reltol 1e-3 and trtol 1, about a third faster
+* than reltol 1e-4. With these the step check (make step-check) puts the trip
+* point within 16 uV of a 25 ps reference under both a 10 ns and a 2.5 ns
+* limit. The default trtol of 7 left it 55 uV off.
 .param window_start  = {period/2-5n}
 .param window_step   = 1n
 .param window_period = {period}

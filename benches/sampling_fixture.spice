@@ -6,16 +6,20 @@
 * Timing and levels
 * ------------------------------------------------------------------------------
 
-* 13 cycles in 128 frames of 10 us. The stress run instead puts the peaks of a
+* A coherent tone, 13 cycles in 128 frames of 10 us unless the including deck
+* redefines cycles and frames. The stress run instead puts the peaks of a
 * 25 kHz sine, 10% beyond full scale, in the middle of the sampling windows.
 .param frame     = 10u
 .param window    = 1.4286u
 .param rise      = 0.5u
 .param fall      = {rise+window}
 .param stress    = 0
+.param cycles    = 13
+.param frames    = 128
+.param tone      = {cycles/(frames*frame)}
 .param vcm       = {vref/2}
 .param amplitude = {stress > 0 ? 0.6*vref : 0.5*vref}
-.param frequency = {stress > 0 ? 1/(4*frame) : 13/(128*frame)}
+.param frequency = {stress > 0 ? 1/(4*frame) : tone}
 .param phase     = {stress > 0 ? rise+window/2 : 0}
 
 * ------------------------------------------------------------------------------
@@ -30,10 +34,20 @@ Rref  vr_src vr 10
 * Inputs
 * ------------------------------------------------------------------------------
 
-Vinp  inp_src 0 SIN({vcm} {amplitude} {frequency} {phase})
+Vinp  inp_sine 0 SIN({vcm} {amplitude} {frequency} {phase})
+Binp  inp_src inp_sine V = v(reverse) * ({vcm+amplitude} - v(inp_sine))
 Rinp  inp_src inp 1k
-Vinn  inn_src 0 SIN({vcm} {-amplitude} {frequency} {phase})
+Vinn  inn_sine 0 SIN({vcm} {-amplitude} {frequency} {phase})
+Binn  inn_src inn_sine V = v(reverse) * ({vcm-amplitude} - v(inn_sine))
 Rinn  inn_src inn 1k
+
+* Low-hold frame, stress run only. Frame 7 samples P at -0.1 V and N at
+* 1.1 V from the sine. 1 us into the hold both inputs step to the other end
+* and stay there, the case in which the input-side device could carry the
+* whole 1.2 V between the held sample and the input. The step comes from a
+* PWL source so that its corners are breakpoints.
+.param reverse_at = {7*frame+fall+1u}
+Vreverse reverse 0 PWL(0 0 {reverse_at} 0 {reverse_at+1n} {stress})
 
 * ------------------------------------------------------------------------------
 * Sample and ground controls
@@ -54,16 +68,26 @@ Rsample sample_src sample_in 50
 Xsample_buffer sample sample_in vdda 0 sg13g2_buf_2
 
 * Test mode only in the stress run: the top plates are grounded in frames 3
-* and 5, after the N and then the P input has peaked at 1.1 V.
-Vground ground_src 0 PWL(0 0 {rise+2u} 0
-+ {rise+2u+0.2n} {0.2*stress*vdd} {rise+2u+0.4n} {0.4*stress*vdd} {rise+2u+0.6n} {0.6*stress*vdd}
-+ {rise+2u+0.8n} {0.8*stress*vdd} {rise+2u+1n} {stress*vdd}
-+ {rise+2u+2n} {stress*vdd} {rise+2u+5n} {stress*vdd} {rise+2u+20n} {stress*vdd}
-+ {rise+9u} {stress*vdd}
-+ {rise+9u+0.2n} {0.8*stress*vdd} {rise+9u+0.4n} {0.6*stress*vdd} {rise+9u+0.6n} {0.4*stress*vdd}
-+ {rise+9u+0.8n} {0.2*stress*vdd} {rise+9u+1n} 0
-+ {rise+9u+2n} 0 {rise+9u+5n} 0 {rise+9u+20n} 0
-+ {2*frame} 0) r=0 td={3*frame}
+* and 5, after the N and then the P input has peaked at 1.1 V. The pulse does
+* not repeat, so the low-hold frame keeps its held plates.
+.param ground_on  = {rise+2u}
+.param ground_off = {rise+9u}
+Vground ground_src 0 PWL(0 0 {ground_on} 0
++ {ground_on+0.2n} {0.2*stress*vdd} {ground_on+0.4n} {0.4*stress*vdd} {ground_on+0.6n} {0.6*stress*vdd}
++ {ground_on+0.8n} {0.8*stress*vdd} {ground_on+1n} {stress*vdd}
++ {ground_on+2n} {stress*vdd} {ground_on+5n} {stress*vdd} {ground_on+20n} {stress*vdd}
++ {ground_off} {stress*vdd}
++ {ground_off+0.2n} {0.8*stress*vdd} {ground_off+0.4n} {0.6*stress*vdd} {ground_off+0.6n} {0.4*stress*vdd}
++ {ground_off+0.8n} {0.2*stress*vdd} {ground_off+1n} 0
++ {ground_off+2n} 0 {ground_off+5n} 0 {ground_off+20n} 0
++ {2*frame+ground_on} 0
++ {2*frame+ground_on+0.2n} {0.2*stress*vdd} {2*frame+ground_on+0.4n} {0.4*stress*vdd} {2*frame+ground_on+0.6n} {0.6*stress*vdd}
++ {2*frame+ground_on+0.8n} {0.8*stress*vdd} {2*frame+ground_on+1n} {stress*vdd}
++ {2*frame+ground_on+2n} {stress*vdd} {2*frame+ground_on+5n} {stress*vdd} {2*frame+ground_on+20n} {stress*vdd}
++ {2*frame+ground_off} {stress*vdd}
++ {2*frame+ground_off+0.2n} {0.8*stress*vdd} {2*frame+ground_off+0.4n} {0.6*stress*vdd} {2*frame+ground_off+0.6n} {0.4*stress*vdd}
++ {2*frame+ground_off+0.8n} {0.2*stress*vdd} {2*frame+ground_off+1n} 0
++ {2*frame+ground_off+2n} 0 {2*frame+ground_off+5n} 0 {2*frame+ground_off+20n} 0) td={3*frame}
 Rground ground_src ground_in 50
 Xground_buffer gnd_en ground_in vdda 0 sg13g2_buf_2
 

@@ -33,7 +33,7 @@ Rinn vinn_src vinn 1k
 
 .control
 set num_threads=1
-option method=trap reltol=1e-4
+option method=trap reltol=1e-3 trtol=1
 tran 10n 37u
 
 * reference current while only one of VR and VDDA is up

@@ -24,7 +24,7 @@ set num_threads=1
 * Device voltages, 10% beyond full scale
 * ------------------------------------------------------------------------------
 
-tran 10u 70u 0 20n uic
+tran 10u 82.5u 0 20n uic
 let finish = time[length(time)-1]
 let worst = 0
 let zero = 0*v(vdda)
@@ -72,7 +72,7 @@ end
 
 * A stress run that stopped early would understate the figure, so none is
 * printed then.
-if finish > 69.9e-6
+if finish > 82.4e-6
   let over_vdda = worst - vecmax(v(vdda))
   echo "max_device_v = $&worst"
   echo "device_over_vdda_v = $&over_vdda"

@@ -274,4 +274,120 @@ switch 0.109 V above VDDA at ff, 1.08 V, 85 C and 0.119 V at ss, 1.08 V,
 node behind the 1 kOhm source reached 1.15 V as SAMPLE rose while the boost
 capacitor's bottom plate sat at -0.03 V, so XMinput carried 1.19 V. A 2 um
 XMbottom_early in place of 1 um did not change it. Both cases are kept as
-rows and stand in the pending list until the switch is mended.
+rows.
+
+The second attempt mended both and the low-hold case of the review (section
+4 of the design review, SR2). The stress run now has a frame in which P
+samples -0.1 V and N 1.1 V and both inputs step to the other end 1 us into
+the hold. The changes are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Change
+     - Cause
+   * - XMtop
+     - 2 um to 1 um
+     - Its fast first step of the gate coupled through XMinput's long gate
+       into the input node behind the 1 kOhm source.
+   * - XClift
+     - about 24 fF from lift to vss
+     - As SAMPLE rose, the dummy's channel coupled the climb of switch_mid
+       into lift before XMlift_off turned on, 1.199 V at ss, 1.08 V, 85 C.
+   * - XCstep
+     - the smallest MIM capacitor, from in to switch_mid
+     - switch_mid floats in hold, so a low sample left it low while the input
+       rose. With it the input-side device carries 0.70 V in that case.
+   * - XCtop_gate
+     - the smallest MIM capacitor, from top_gate to vss
+     - The narrower XMtop loaded top_gate less, and the high-boost figure
+       rose from 0.072 to 0.084 V.
+
+The largest device voltage over VDDA in the helper's stress runs of the new
+cell is given below, with the worst device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - First attempt
+     - Second attempt
+     - Worst device now
+   * - typical
+     - 0.073 V
+     - 0.067 V
+     - clamp of top_ground, gate-drain
+   * - slow_cold
+     - 0.108 V (low-hold case)
+     - 0.071 V
+     - XMinput, drain-source
+   * - fast_hot
+     - 0.073 V
+     - 0.073 V
+     - clamp of top_ground, gate-drain
+   * - ff, 1.08 V, 85 C
+     - 0.109 V
+     - 0.073 V
+     - XMinput, drain-source
+   * - ss, 1.08 V, 85 C
+     - 0.119 V
+     - 0.069 V
+     - clamp of top_ground, gate-drain
+   * - ss, 1.32 V, -40 C
+     - 0.072 V
+     - 0.066 V
+     - XMtop, gate-drain
+
+XCstep costs charge on the held plate when the input moves during the
+conversion. A 1 V rise of the input just after the hold edge sends about
+0.85 fC more into a plate at 0 V over a conversion at fast_hot (0.443 against
+0.387 nA). With a steady input the leak is unchanged (0.390 nA). Sampling
+SFDR is 98.09 dB at slow_cold and 89.60 dB at fast_hot, and the pair's
+on-resistance at slow_cold is 2.2 to 3.8 kOhm. A near-Nyquist tone (15
+cycles in 32 frames, 46.9 kHz) is now the row sampling_sfdr_nyquist at
+slow_cold, which covers the pair's input-dependent delay (SR3). 63 cycles in
+128 frames (49.2 kHz) gave 93.37 dB at slow_cold.
+
+16 CI time and the frame benches' tolerance
+===========================================
+
+The last clean-clone CI run took about 250 core-minutes on idle cores,
+above the 200 that a two-core machine runs within two hours. 87% of an
+offset_gain run went into device evaluation of the PSP models. The frame
+benches (converter, offset_gain, carry, power and startup) now run with
+reltol 1e-3 and trtol 1 in place of reltol 1e-4. Runs at typical with the
+other work of the session beside them gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - offset_gain run
+     - Converter transients
+     - Step check trip point (25 ps reference 418 uV)
+   * - reltol 1e-4
+     - 160 s
+     - 11.9 and 13.0 min
+     - 434 uV
+   * - reltol 5e-4
+     - 142 s
+     - not run
+     - 465 uV
+   * - reltol 1e-3
+     - 106 s
+     - not run
+     - 473 uV (run of the previous session)
+   * - reltol 1e-3, trtol 3
+     - 109 s
+     - not run
+     - 434 and 441 uV
+   * - reltol 1e-3, trtol 1 (chosen)
+     - 111 s
+     - 8.0 and 8.5 min
+     - 434 uV under both limits
+
+Every code of the converter bench at typical was the same under both
+settings (eight DC levels and nine ramp points), as were the offset_gain
+codes (965 and 58) under all five. A tighter chgtol (1e-16) also held the
+trip point but took 194 s, and reltol 3e-4 saved nothing (164 s).

@@ -287,9 +287,11 @@ are listed below.
        the same case. The stress run never holds a low sample against a high
        input.
      - moderate
-     - A weak device that holds the shared node near 0.4 to 0.5 V in hold,
-       and a frame of that case in the stress run.
-     - Not built. Listed in the pending list.
+     - The smallest MIM capacitor from the input to the shared node, so the
+       node rises with the input in hold, and a frame of that case in the
+       stress run.
+     - switch_voltage at slow_cold covers the frame. The input-side device
+       carries 0.70 V in that case (design notes, section 15). Fixed.
    * - SR3
      - The pair's on-resistance at slow_cold is 2.1 to 4.1 kOhm over the
        input range, against the plan's 1 kOhm and Ron x C_T of 5 ns
@@ -299,8 +301,9 @@ are listed below.
        a tone near Nyquist would show.
      - moderate
      - Either a near-Nyquist SFDR case and a new tracking budget in the plan,
-       or a wider pair with more leakage.
-     - Not built. Listed in the pending list.
+       or a wider pair with more leakage. The near-Nyquist case was chosen.
+     - sampling_sfdr_nyquist at slow_cold, 15 cycles in 32 frames. The pair's
+       on-resistance stays above the plan's 1 kOhm.
    * - SR4
      - The switch alone still leaks 0.39 nA into a plate at 0 V with the
        input at 1.0 V at fast_hot (0.40 LSB over 10 us at full scale, against

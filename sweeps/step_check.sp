@@ -11,7 +11,7 @@ Virtrim comparator decision against the transient step control
 * frame benches' 1 ns decision windows with a 10 ns and with a 2.5 ns limit,
 * and a 25 ps limit as the reference.
 
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-3 trtol=1
 
 .include $ROOT/benches/comparator_fixture.spice
 

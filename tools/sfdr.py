@@ -5,8 +5,9 @@
 """Read the held differential samples that benches/sampling.sp writes with
 wrdata (time and value a line) and print the spurious-free dynamic range.
 
-The record must hold exactly 128 coherent samples. Any missing, short or
-unreadable record exits non-zero without printing a figure."""
+The record must hold exactly 128 coherent samples, or the count given with
+--samples. Any missing, short or unreadable record exits non-zero without
+printing a figure."""
 
 import cmath
 import math
@@ -22,7 +23,7 @@ class RecordError(Exception):
     pass
 
 
-def read_record(path):
+def read_record(path, samples=SAMPLES):
     try:
         _, columns = read_wrdata(path)
     except CodeError as error:
@@ -30,8 +31,8 @@ def read_record(path):
     if len(columns) != 1:
         raise RecordError(f"{path}: expected time and value")
     values = columns[0]
-    if len(values) != SAMPLES:
-        raise RecordError(f"{path}: {len(values)} samples, expected {SAMPLES}")
+    if len(values) != samples:
+        raise RecordError(f"{path}: {len(values)} samples, expected {samples}")
     return values
 
 
@@ -58,6 +59,10 @@ def sfdr(values):
 
 
 def main(argv):
+    samples = SAMPLES
+    if len(argv) > 2 and argv[1] == "--samples":
+        samples = int(argv[2])
+        argv = argv[:1] + argv[3:]
     if len(argv) > 1:
         path = argv[1]
     elif "SIGNOFF_DIR" in os.environ:
@@ -67,7 +72,7 @@ def main(argv):
         return 2
 
     try:
-        values = read_record(path)
+        values = read_record(path, samples)
         ratio, amplitude, fundamental, spur = sfdr(values)
     except RecordError as error:
         print(f"sfdr.py: {error}", file=sys.stderr)
