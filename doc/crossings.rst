@@ -127,7 +127,10 @@ XMlift_off (drain-source) at ss. Both cases are kept as rows,
 switch_voltage_low_supply (from fast_hot at 1.08 V) and
 switch_voltage_slow_hot (from slow_cold at 85 C), and stand in the pending
 list with their figures. A first attempt, a 2 um XMbottom_early, did not
-change the ff case. The hold-error and carry misses at the hot crossings are
+change the ff case. The second attempt (Virtrim design notes, section 15)
+met both. Runs of the mended switch at single crossings, outside the sweep,
+read 0.073 V at ff, 1.08 V, 85 C, 0.069 V at ss, 1.08 V, 85 C and 0.066 V at
+ss, 1.32 V, -40 C, and both rows left the pending list. The hold-error and carry misses at the hot crossings are
 the top_ground leak that the fast_hot rows already list. The ladder's off
 current rose to 1.1 nA at ff, 1.08 V, 85 C, where LADDER_EN_B drives the
 power gate only 0.08 V above VR, and stays within its 10 nA.
