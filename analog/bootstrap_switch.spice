@@ -29,21 +29,27 @@
 * The falling gate drags switch_mid down, to -0.2 V with a sample at -0.1 V,
 * where nothing restores it at -40 C. When the gate is down, lift rises to about
 * VDDA minus a threshold and the dummy's channel draws that charge back,
-* which leaves switch_mid between the sampled input and about 0.5 V. lift
-* stays below VDDA because at 85 C switch_mid follows an input held at
-* -0.1 V, and a dummy gate at VDDA would then see VDDA + 0.1 V. lift is held
-* only weakly in hold, and as SAMPLE rises switch_mid climbs with the input
-* before XMlift_off turns on. The dummy's channel couples that climb into
-* lift, which went 0.12 V above VDDA at ss, 1.08 V, 85 C before XClift was
-* added.
+* which leaves switch_mid between the sampled input and about 0.5 V. lift is
+* held only weakly in hold, and as SAMPLE rises switch_mid climbs with the
+* input before XMlift_off turns on. The dummy's channel couples that climb
+* into lift, which went 0.12 V above VDDA at ss, 1.08 V, 85 C before XClift
+* was added.
 *
 * In hold switch_mid floats, so a sample held at -0.1 V followed by an
 * input of 1.1 V put 1.19 V across XMswitch_in. XCstep couples input steps
 * into switch_mid, which then rises with the input, and XMswitch_in carries
-* 0.70 V in that case at slow_cold. Its cost is charge on the held plate: a
-* 1 V rise of the input just after the hold edge sends about 0.85 fC more
-* into a plate at 0 V over a conversion at fast_hot (4.3 against 3.4 fC).
-* A falling input is not affected.
+* 0.70 V in that case at slow_cold. Its cost is charge on the held plate. At
+* fast_hot a 1 V rise of the input 20 ns after the hold edge raises the mean
+* leak into a plate at 0 V from 0.38 to 0.43 nA over the next 9 us.
+*
+* XCstep also couples a fall. While the input stands high at 85 C,
+* XMswitch_out lets switch_mid relax to a low plate, and when the input falls
+* back within the same hold switch_mid is pushed to -0.3 V, where the pair's
+* own channels clamp it. At 85 C XMlift alone lets lift creep to within
+* 0.11 V of VDDA, and the dummy then saw up to VDDA + 0.21 V. The off current
+* of XMlift_leak holds lift 0.22 to 0.28 V below VDDA at 85 C, which keeps
+* the dummy within VDDA + 0.07 V. At -40 C that current is negligible, so
+* lift, and with it the restore, is unchanged there.
 *
 * XMinput's long gate pulls the boost capacitor down with it at the hold
 * edge. The weak XMbottom_early holds the bottom plate from the hold edge on,
@@ -76,7 +82,8 @@ XCstep      in         switch_mid cap_cmim w=1.14u l=1.15u                      
 * switch_mid restore after the hold edge
 XMdummy     switch_mid lift       switch_mid vss  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ 0.5u lifts switch_mid by about 0.1 V at slow_cold, against XCstep
 XMlift      hold_late  vdda       lift       vss  sg13_lv_nmos w=0.15u l=0.5u  as=0.051p ad=0.051p ps=0.98u pd=0.98u $ lift stops a threshold below VDDA
-XMlift_off  lift       late       vss        vss  sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 4x XMlift, so its off current holds lift below VDDA at 85 C
+XMlift_off  lift       late       vss        vss  sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMlift_leak lift       vss        vss        vss  sg13_lv_nmos w=4.8u  l=0.5u  as=1.632p ad=1.632p ps=10.28u pd=10.28u $ off current sets lift at 85 C, long channels leak more in this kit
 XClift      lift       vss        cap_cmim w=4u l=4u                                                         $ about 24 fF against the dummy's channel
 
 * boost capacitor and its charging devices

@@ -35,19 +35,27 @@ Rref  vr_src vr 10
 * ------------------------------------------------------------------------------
 
 Vinp  inp_sine 0 SIN({vcm} {amplitude} {frequency} {phase})
-Binp  inp_src inp_sine V = v(reverse) * ({vcm+amplitude} - v(inp_sine))
+Binp  inp_src inp_sine V = v(reverse) * ({vcm+amplitude} - v(inp_sine)) + v(swap) * ({vcm-amplitude} - v(inp_sine))
 Rinp  inp_src inp 1k
 Vinn  inn_sine 0 SIN({vcm} {-amplitude} {frequency} {phase})
-Binn  inn_src inn_sine V = v(reverse) * ({vcm-amplitude} - v(inn_sine))
+Binn  inn_src inn_sine V = v(reverse) * ({vcm-amplitude} - v(inn_sine)) + v(swap) * ({vcm+amplitude} - v(inn_sine))
 Rinn  inn_src inn 1k
 
-* Low-hold frame, stress run only. Frame 7 samples P at -0.1 V and N at
+* Low-hold frames, stress run only. Frame 7 samples P at -0.1 V and N at
 * 1.1 V from the sine. 1 us into the hold both inputs step to the other end
 * and stay there, the case in which the input-side device could carry the
-* whole 1.2 V between the held sample and the input. The step comes from a
-* PWL source so that its corners are breakpoints.
+* whole 1.2 V between the held sample and the input. The steps come from PWL
+* sources so that their corners are breakpoints.
+*
+* Frame 8 samples P at 1.1 V and N at -0.1 V. 1 us into the hold the inputs
+* swap ends and 2 us later swap back, so N holds a low sample while its input
+* rises and falls again. The fall couples switch_mid below the held plate.
 .param reverse_at = {7*frame+fall+1u}
-Vreverse reverse 0 PWL(0 0 {reverse_at} 0 {reverse_at+1n} {stress})
+.param swap_at    = {8*frame+fall+1u}
+.param swap_back  = {swap_at+2u}
+Vreverse reverse 0 PWL(0 0 {reverse_at} 0 {reverse_at+1n} {stress}
++ {swap_at} {stress} {swap_at+1n} 0 {swap_back} 0 {swap_back+1n} {stress})
+Vswap    swap    0 PWL(0 0 {swap_at} 0 {swap_at+1n} {stress} {swap_back} {stress} {swap_back+1n} 0)
 
 * ------------------------------------------------------------------------------
 * Sample and ground controls
@@ -140,8 +148,8 @@ Xclock_buffer  clk low_in vdda 0 sg13g2_buf_1
 
 Xswitch_p     inp  topp sample vdda 0 bootstrap_switch
 Xswitch_n     inn  topn sample vdda 0 bootstrap_switch
-Xground_p     topp gnd_en 0 top_ground
-Xground_n     topn gnd_en 0 top_ground
+Xground_p     topp gnd_en sample clk vdda 0 top_ground
+Xground_n     topn gnd_en sample clk vdda 0 top_ground
 Xcomparator   topp topn clk dec decb vdda 0 comparator
 Xdec_load     dec_out  dec  vdda 0 sg13g2_buf_1
 Xdecb_load    decb_out decb vdda 0 sg13g2_buf_1

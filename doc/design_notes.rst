@@ -158,6 +158,52 @@ the budget needs a gate below ground in hold, a shorter conversion, or plates
 kept off 0 V, each a change of the plan. Both rows stand in the pending list
 with this first attempt.
 
+The second attempt drove the clamp's gate below ground in hold, from a node
+kicked by a capacitor when SAMPLE fell and reset while the plates tracked.
+It brought hold_error at fast_hot to 1.13 LSB and the carry step to 0, but
+its gate sat about 0.2 V below ground while a plate could still hold 1.1 V,
+and its stress runs read 0.137 to 0.224 V over VDDA. It was dropped.
+
+The third attempt, now in place, kicks the gate in two steps. When SAMPLE
+falls the gate goes to about -0.045 VDDA, which keeps a 1.1 V plate inside
+the limit at a 1.08 V supply. Once the first comparator clock of the hold has
+fallen, and with it the first bottom-plate step taken, the gate goes about
+0.21 VDDA further down, since the higher plate is then at 0.65 V or less.
+top_ground therefore takes SAMPLE and the comparator clock as well as VDDA,
+and SAMPLE must rise no later than the drivers' HI inputs, so the gate is
+back at ground before the plates return to the input. The clamp itself and
+its drive in test mode are unchanged. Its off leak at fast_hot with a gate at
+0, -0.08, -0.2 and -0.3 V was 2.9 nA, 0.48 nA, 36 pA and 8 pA from a plate
+at 0.5 V (operating points of the clamp alone).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at fast_hot
+     - Gate at ground
+     - Two-step gate
+   * - hold_error
+     - 5.38 LSB
+     - 0.357 LSB
+   * - carry step at 0.5, 0.475 and 0.55 V common mode
+     - 2, 2 and 1 LSB
+     - 0, 0 and 0 LSB
+   * - switch stress, largest over VDDA
+     - 0.073 V
+     - 0.085 V
+   * - sampling SFDR
+     - 88.9 dB
+     - 83.7 dB
+
+With the clamp device taken out of the hold-error deck the figure is
+0.143 LSB, which is the sampling switch's own leak. Most of the rest is the
+clamp's leak in the 1.07 us before the first step, where the gate is only at
+the first level and the plates can stand at 1.05 and -0.05 V. hold_error
+therefore stays in the pending list after three attempts. The long diode that
+holds the pull-down's gate a threshold below VDDA draws 0.1 to 0.73 uA a
+cell. SFDR at fast_hot fell by 5 dB with the third harmonic, which was not
+traced.
+
 The pair brought three failures of its own, all fixed:
 
 * The pair's higher on-resistance let the plate lag the input for some ns
@@ -348,6 +394,21 @@ on-resistance at slow_cold is 2.2 to 3.8 kOhm. A near-Nyquist tone (15
 cycles in 32 frames, 46.9 kHz) is now the row sampling_sfdr_nyquist at
 slow_cold, which covers the pair's input-dependent delay (SR3). 63 cycles in
 128 frames (49.2 kHz) gave 93.37 dB at slow_cold.
+
+A review of that change (Virtrim design review, section 5, SR5) found that
+XCstep also couples a fall. With a low sample held at 85 C and the input
+rising to 1.1 V and falling back within the hold, switch_mid was pushed to
+-0.29 V while lift stood 0.11 V below VDDA, and the dummy saw 0.179 V over
+VDDA at fast_hot and 0.206 V at ff, 1.08 V, 85 C. The stress run now has that
+case as frame 8. XMlift_leak, a 4.8/0.5 um device held off, now sets lift
+0.22 to 0.28 V below VDDA at 85 C by its off current, and at -40 C it draws
+next to nothing, so the restore is unchanged there. In the helper's runs the
+whole stress run then read 0.0734 V at fast_hot and at ff, 1.08 V, 85 C,
+0.0708 V at slow_cold, 0.0668 V at typical, 0.0690 V at ss, 1.08 V, 85 C and
+0.0661 V at ss, 1.32 V, -40 C. Sampling SFDR at fast_hot fell from 89.56 to
+88.92 dB on the same benches, and the near-Nyquist figure at slow_cold rose
+from 93.52 to 95.70 dB. A wider XMlift_off also met the stress run, but its
+gate would load the node that sets the start pulse.
 
 16 CI time and the frame benches' tolerance
 ===========================================

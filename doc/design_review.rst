@@ -321,3 +321,62 @@ fast_hot over the input range (about half the first switch's, and mostly a
 gain term), no disturbance of the held plate by the restoring device, and
 every device within VDDA + 0.1 V in the stress run at slow_cold and fast_hot.
 It did not run the converter bench or the start-up rows.
+
+5 Review of the second sampling-switch change
+=============================================
+
+The switch with XCstep, XClift, XCtop_gate and the 1 um XMtop (design notes,
+section 15) was reviewed against the plan in short transistor runs on a
+fixture of separate channels, each with the 1 kOhm source, the switch, the
+committed top_ground, one array and the plate's wiring and comparator loads.
+The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - SR5
+     - A low sample held while the input rises to 1.1 V and falls back in the
+       same hold. At fast_hot the dummy saw 1.498 V gate-source, 0.178 V over
+       VDDA, and 0.205 V at ff, 1.08 V, 85 C. A 0.2 us dwell gave 0.170 V. A
+       test frame with the same input gave 0.111 V. Without XCstep the case
+       stayed at 0.071 V.
+     - serious
+     - XMlift_leak holds lift 0.22 to 0.28 V below VDDA at 85 C.
+     - Frame 8 of the stress run, under every switch_voltage row. Fixed,
+       0.0734 V at fast_hot and at ff, 1.08 V, 85 C.
+   * - SR6
+     - XCstep puts charge on the held plate when the input moves. At
+       fast_hot a rise from -0.1 to 1.1 V 20 ns after the hold edge moved
+       the plate by 95 uV by the end of the conversion (0.049 LSB) against a
+       channel without XCstep, and a rise and fall by -108 uV. Below 4 uV at
+       slow_cold.
+     - minor
+     - None to the switch alone. The hold budget must count inputs that
+       move during the conversion.
+     - Not built. A hold_error frame at fast_hot in which the input crosses
+       the range. Listed in the pending list.
+   * - SR7
+     - At fast_hot the plate stays 104 uV above a -0.1 V source and 32 uV
+       below a 1.1 V source through the whole sampling window, about 0.1 uA
+       from the input node. Inside full scale at most 25 uV, and below
+       0.5 uV at slow_cold. The path was not isolated.
+     - minor
+     - Find the path, probably the boost capacitor's bottom-plate devices
+       behind XMinput.
+     - Not built. sampling at fast_hot includes the in-range part in its
+       SFDR. Listed in the pending list.
+
+The review found sound: tracking at slow_cold within 0.52 uV of the source
+from 400 ns to the end of the window for steps both ways between -0.1 and
+1.1 V, device voltages within 0.075 V at slow_cold and fast_hot for steady
+inputs and single steps either way, the SR2 fix (0.158 V without XCstep),
+test-mode entry with the input anywhere from -0.1 to 1.1 V, charge injection
+of -0.52 to -0.28 mV at slow_cold and -1.18 to -1.07 mV at fast_hot, and a
+kick on the input node of at most 1.167 V as SAMPLE rises. It did not run the
+converter, sampling or hold-error benches, mismatch, or start-up.
