@@ -68,21 +68,14 @@ Vsample sample_src 0 PWL(0 0 {rise} 0
 Rsample sample_src sample_in 50
 Xsample_buffer sample sample_in vdda 0 sg13g2_buf_2
 
-* test mode and every MID stay low, the ladder stays off
+* test mode, comparator clock and every MID stay low, the ladder stays off
 Rlow     low_in  0 50
 Xground_buffer  gnd_en low_in vdda 0 sg13g2_buf_1
+Xclock_buffer   clk    low_in vdda 0 sg13g2_buf_1
 Xmid_buffer     mid    low_in vdda 0 sg13g2_buf_2
 Rhigh    high_src high_in 50
 Vhigh    high_src 0 PWL(0 0 1u {vdd})
 Xladder_buffer  ladder_en_b high_in vdda 0 sg13g2_buf_1
-
-* comparator clock, high in the first half of P3 to P13 as from the
-* controller, so top_ground reaches its deeper hold level
-Vclock_free clock_free 0 PULSE(0 {vdd} {start+3*period} 1n 1n {0.5*period-1n} {period})
-Vclock_gate clock_gate 0 PULSE(0 1 {start+2.75*period} 1n 1n {11*period} {frame})
-Bclock      clock_src  0 V = v(clock_free)*v(clock_gate)
-Rclock      clock_src  clock_in 50
-Xclock_buffer   clk    clock_in vdda 0 sg13g2_buf_1
 
 * HI of every driver: high (VR) from P0, low from the falling edge of the
 * period that switches it
@@ -216,8 +209,8 @@ Xhin0 hin0 hin0_in vdda 0 sg13g2_buf_1
 * plate other than the arrays and the comparator's gates.
 Xswitch_p     inp   leakp sample vdda 0 bootstrap_switch
 Xswitch_n     inn   leakn sample vdda 0 bootstrap_switch
-Xground_p     leakp gnd_en sample clk vdda 0 top_ground
-Xground_n     leakn gnd_en sample clk vdda 0 top_ground
+Xground_p     leakp gnd_en 0 top_ground
+Xground_n     leakn gnd_en 0 top_ground
 Vmeter_p      leakp topp 0
 Vmeter_n      leakn topn 0
 

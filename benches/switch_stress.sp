@@ -17,10 +17,6 @@ Virtrim switch stress: 10% beyond full scale and test-mode entry
 .save v(xswitch_n.switch_mid) v(xswitch_n.gate) v(xswitch_n.boot_top) v(xswitch_n.boot_bottom) v(xswitch_n.top_gate)
 .save v(xswitch_n.pullup_mid) v(xswitch_n.stack_upper) v(xswitch_n.stack_lower) v(xswitch_n.lift)
 
-.save v(clk)
-.save v(xground_p.held_mid) v(xground_p.held) v(xground_p.release) v(xground_p.clock_b) v(xground_p.test_b) v(xground_p.seen_b) v(xground_p.seen) v(xground_p.deep_b) v(xground_p.deep_set) v(xground_p.deep) v(xground_p.restore) v(xground_p.level) v(xground_p.enable) v(xground_p.pullup) v(xground_p.clamp_gate)
-.save v(xground_n.held_mid) v(xground_n.held) v(xground_n.release) v(xground_n.clock_b) v(xground_n.test_b) v(xground_n.seen_b) v(xground_n.seen) v(xground_n.deep_b) v(xground_n.deep_set) v(xground_n.deep) v(xground_n.restore) v(xground_n.level) v(xground_n.enable) v(xground_n.pullup) v(xground_n.clamp_gate)
-
 .control
 set num_threads=1
 
@@ -38,10 +34,10 @@ let zero = 0*v(vdda)
 let moving = time gt 80e-6
 
 * gate, drain and source of every device, in the order of the netlists
-set gates   = ( sample sample hold hold late late late hold hold late gate gate lift vdda late vss gate hold_late hold gate top_gate sample vss start gate boot_top vdda hold sample gnd_en sample gnd_en held held clk clk gnd_en gnd_en held clk seen_b seen_b seen seen held seen clock_b deep_b deep_b deep deep restore level vdda enable test_b vss test_b enable clamp_gate )
-set drains  = ( hold hold late late hold_late hold_late nor_mid start start start switch_mid out switch_mid hold_late lift lift boot_bottom boot_bottom boot_bottom boot_top gate pullup_mid top_gate top_gate top_gate gate stack_upper stack_lower held_mid held held held release release clock_b clock_b test_b test_b seen_b seen_b seen seen seen_b seen_b deep_b deep_b deep_set deep deep deep_b deep_b level restore enable enable pullup clamp_gate pullup clamp_gate top )
-set sources = ( vdda vss vdda vss vdda vss vdda nor_mid vss vss in switch_mid switch_mid lift vss vss in vss vss vdda boot_top vdda pullup_mid vss boot_bottom stack_upper stack_lower vss vdda held_mid vss vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda deep_set vss vdda vss vdda vss vss vss test_b vss vdda pullup vss level vss )
-set devices = ( hold_p hold_n late_p late_n delay_p delay_n nor_p1 nor_p2 nor_n1 nor_n2 switch_in switch_out dummy lift lift_off lift_leak input bottom bottom_early charge top pullup_a pullup_b start follow stack_a stack_b stack_c held_p1 held_p2 held_n1 held_n2 release_p release_n clock_p clock_n test_p test_n seen_reset seen_set seen_p seen_n seen_kp seen_kn deep_reset deep_set1 deep_set2 deep_p deep_n deep_kp deep_kn level restore enable bleed up up_c up_off down clamp )
+set gates   = ( sample sample hold hold late late late hold hold late gate gate lift vdda late vss gate hold_late hold gate top_gate sample vss start gate boot_top vdda hold gnd_en )
+set drains  = ( hold hold late late hold_late hold_late nor_mid start start start switch_mid out switch_mid hold_late lift lift boot_bottom boot_bottom boot_bottom boot_top gate pullup_mid top_gate top_gate top_gate gate stack_upper stack_lower top )
+set sources = ( vdda vss vdda vss vdda vss vdda nor_mid vss vss in switch_mid switch_mid lift vss vss in vss vss vdda boot_top vdda pullup_mid vss boot_bottom stack_upper stack_lower vss vss )
+set devices = ( hold_p hold_n late_p late_n delay_p delay_n nor_p1 nor_p2 nor_n1 nor_n2 switch_in switch_out dummy lift lift_off lift_leak input bottom bottom_early charge top pullup_a pullup_b start follow stack_a stack_b stack_c clamp )
 set worst_device = none
 set worst_moving_device = none
 
@@ -55,10 +51,6 @@ foreach side p n
   let node_top    = v(top{$side})
   foreach inner hold late hold_late nor_mid start switch_mid lift gate boot_top boot_bottom top_gate pullup_mid stack_upper stack_lower
     let node_{$inner} = v(xswitch_{$side}.{$inner})
-  end
-  let node_clk    = v(clk)
-  foreach inner held_mid held release clock_b test_b seen_b seen deep_b deep_set deep restore level enable pullup clamp_gate
-    let node_{$inner} = v(xground_{$side}.{$inner})
   end
   let index = 0
   foreach gate $gates

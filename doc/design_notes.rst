@@ -164,15 +164,20 @@ It brought hold_error at fast_hot to 1.13 LSB and the carry step to 0, but
 its gate sat about 0.2 V below ground while a plate could still hold 1.1 V,
 and its stress runs read 0.137 to 0.224 V over VDDA. It was dropped.
 
-The third attempt, now in place, kicks the gate in two steps. When SAMPLE
+The third attempt kicked the gate in two steps. It met the carry rows but was
+dropped after its review (Virtrim design review, section 6), so the single
+clamp with its gate at ground stays in place. In the table
+below the right column comes from block runs at fast_hot on the merged
+circuit, the power from the power bench at typical, and the left column gives
+the last figures with the gate at ground, from earlier runs. When SAMPLE
 falls the gate goes to about -0.045 VDDA, which keeps a 1.1 V plate inside
 the limit at a 1.08 V supply. Once the first comparator clock of the hold has
 fallen, and with it the first bottom-plate step taken, the gate goes about
 0.21 VDDA further down, since the higher plate is then at 0.65 V or less.
-top_ground therefore takes SAMPLE and the comparator clock as well as VDDA,
-and SAMPLE must rise no later than the drivers' HI inputs, so the gate is
-back at ground before the plates return to the input. The clamp itself and
-its drive in test mode are unchanged. Its off leak at fast_hot with a gate at
+top_ground took SAMPLE and the comparator clock as well as VDDA, and SAMPLE
+had to rise no later than the drivers' HI inputs, so that the gate was back at
+ground before the plates returned to the input. The clamp itself and its
+drive in test mode were unchanged. Its off leak at fast_hot with a gate at
 0, -0.08, -0.2 and -0.3 V was 2.9 nA, 0.48 nA, 36 pA and 8 pA from a plate
 at 0.5 V (operating points of the clamp alone).
 
@@ -193,16 +198,32 @@ at 0.5 V (operating points of the clamp alone).
      - 0.085 V
    * - sampling SFDR
      - 88.9 dB
-     - 83.7 dB
+     - 83.9 dB
+   * - analog power at typical
+     - 0.66 uW
+     - 1.65 uW
 
 With the clamp device taken out of the hold-error deck the figure is
-0.143 LSB, which is the sampling switch's own leak. Most of the rest is the
-clamp's leak in the 1.07 us before the first step, where the gate is only at
-the first level and the plates can stand at 1.05 and -0.05 V. hold_error
-therefore stays in the pending list after three attempts. The long diode that
-holds the pull-down's gate a threshold below VDDA draws 0.1 to 0.73 uA a
-cell. SFDR at fast_hot fell by 5 dB with the third harmonic, which was not
-traced.
+0.143 LSB, which is the sampling switch's own leak. Most of the rest was the
+clamp's leak in the 1.07 us before the first step, where the gate was only at
+the first level and the plates could stand at 1.05 and -0.05 V. The long
+diode that held the pull-down's gate a threshold below VDDA drew 0.1 to
+0.73 uA a cell, which was most of the rise in analog power. SFDR at fast_hot fell by
+5 dB with the third harmonic, which was not traced. A 2 um MIM capacitor on
+the set path's middle node (XCdeep_set) took the stress figure at fast_hot
+from 0.094 to 0.085 V, after the rising SAMPLE kicked that node to -0.095 V.
+
+The review found the cause that ended the attempt. sar_ctrl launches SAMPLE
+and every HI from the same clock edge, so the plates return to a 1.1 V input
+within 0.6 ns while the gate needs about 15 ns to come back to ground, and at
+slow_cold the plate stood 0.177 V more than VDDA above the gate. In reset the
+HI inputs rise while SAMPLE stays low, which left 0.247 V over VDDA. The
+stress run holds the comparator clock low and never reached the deep level,
+so it did not show either case. The fix proposed is a HOLD output from
+sar_ctrl that falls at the end of the last decision, about 357 ns before the
+HI inputs rise, and stays low in reset, in place of the cell's own
+nor(SAMPLE, TOPGND). hold_error, carry_step and common_mode_carry_step stay
+in the pending list after these three attempts.
 
 The pair brought three failures of its own, all fixed:
 

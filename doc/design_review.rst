@@ -380,3 +380,82 @@ test-mode entry with the input anywhere from -0.1 to 1.1 V, charge injection
 of -0.52 to -0.28 mV at slow_cold and -1.18 to -1.07 mV at fast_hot, and a
 kick on the input node of at most 1.167 V as SAMPLE rises. It did not run the
 converter, sampling or hold-error benches, mismatch, or start-up.
+
+6 Review of the two-step top_ground
+===================================
+
+The third top_ground attempt (design notes, section 8), whose clamp gate
+followed a node kicked below ground in two steps, was reviewed in a deck of
+both clamps, both switches and the arrays on schematic drivers, with SAMPLE,
+TOPGND, the comparator clock and HI driven through the same standard cells
+and 0.1 ns edges as in the top level. The findings are listed below. TG1 and
+TG2 ended the attempt, and the single clamp with its gate at ground was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - TG1
+     - sar_ctrl launches SAMPLE and every HI from the same edge, and through
+       the buffers HI led SAMPLE by 0.05 ns at slow_cold. A plate sampled at
+       1.1 V returned within 0.6 ns while the clamp gate took 15 ns to reach
+       ground, and the plate stood 0.177 V more than VDDA above the gate at
+       slow_cold and 0.121 V at ff, 1.08 V, 85 C.
+     - serious
+     - A HOLD output from sar_ctrl that falls at the end of the last decision,
+       357 ns before HI rises, and is low in reset.
+     - Attempt dropped. A stress frame with the comparator clock running
+       and a frame boundary, at slow_cold and ff, 1.08 V, 85 C.
+   * - TG2
+     - Reset during a conversion raises every HI while SAMPLE stays low, so
+       the gate stayed at the deep level as the plates returned: 0.247 V over
+       VDDA at slow_cold, 0.151 V at typical.
+     - serious
+     - HOLD low in reset, as in TG1.
+     - Attempt dropped. A stress frame cut by reset.
+   * - TG3
+     - The long diode drew 0.39 uA a cell at typical and 0.75 uA at
+       fast_hot. Analog power rose from 0.66 to 1.65 uW at typical, against
+       0.2 uW of leakage in the plan.
+     - moderate
+     - A much weaker bleed.
+     - Attempt dropped.
+   * - TG4
+     - The cell's latches were not reset before the first SAMPLE, so the
+       first hold after power-up at slow_cold started with the gate at
+       +0.037 V instead of -0.046 V.
+     - minor
+     - A reset from HOLD.
+     - Attempt dropped.
+   * - TG5
+     - Without a comparator clock in the hold the gate stayed at the first
+       depth, and at ff, 1.08 V, 85 C a plate at -0.1 V took -57 fC. The
+       stress and sampling benches hold the clock low, so they never reached
+       the deep level.
+     - minor
+     - Clock the comparator in those benches, as the hold-error bench did
+       for this attempt.
+     - Attempt dropped.
+   * - TG6
+     - With the top level's 0.1 ns edges into small gates, SAMPLE and TOPGND
+       overshot to 1.206 V at slow_cold (VDDA 1.08 V), 0.126 V over VDDA on
+       the gates they drive, and an inner inverter of the cell reached
+       0.146 V over. The same buffers drive SAMPLE into the switches.
+     - moderate
+     - Slow the control edges, or load them, and run the stress frames with
+       the top level's edges.
+     - Not built. Listed in the pending list, since it may reach the
+       switches' SAMPLE inputs too.
+
+The review found sound: the two kicks put at most 0.032 LSB on a plate and
+0.005 LSB between the plates, the deep level held from -0.276 to -0.261 V
+over a conversion at fast_hot, the clamp reached at most 311 Ohm at slow_cold
+in test mode with the plate dipping to -0.041 V at worst, and inside the hold
+every device of the cell stayed within VDDA + 0.078 V. It did not run the
+hold-error, carry, sampling or converter benches with the cell, the crossings
+other than ff, 1.08 V, 85 C, supply order or mismatch.
