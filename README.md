@@ -23,32 +23,31 @@ the capacitor weights. No analog element is trimmed. A 1.0 V reference and a
 The figures below come from a clean-clone run of the CI script (`bash
 .ci/run` with an empty HOME, which ends in `signoff run` on
 signoff/core.toml and signoff/virtrim.toml with signoff 1.6c) on 22 December
-2026, on commit f4333c7. The comparator and the twenty drivers are drawn, and
-every converter-level bench simulates them extracted from their layout, with
-capacitance, while the switches, top_ground, arrays and ladder stay schematic
-with estimated wire loads. In the Source column, extracted means that the
-comparator and drivers came from their layouts and every other block from
-its schematic. The logic runs under d_cosim, and the real-number model does not exist yet.
-Worst means the worst of the typical, slow_cold and fast_hot corners, or of
-30 mismatch samples at typical. The verdicts were SIGNOFF PASS for the drawn
-core and SIGNOFF OPEN for the converter, with every failing row in
-signoff/pending.
+2026, on commit fdf24bc. It took 29 minutes on eight cores. The comparator and
+the twenty drivers are drawn, and every converter-level bench simulates them
+extracted from their layout, with capacitance, while the switches,
+top_ground, arrays and ladder stay schematic with estimated wire loads. In the
+Source column, extracted means that the comparator and drivers came from
+their layouts and every other block from its schematic. The logic runs under
+d_cosim, and the real-number model does not exist yet. Worst means the worst
+of the typical, slow_cold and fast_hot corners, or of 30 mismatch samples at
+typical. The verdicts were SIGNOFF PASS for the drawn core and SIGNOFF OPEN
+for the converter, with every failing row in signoff/pending.
 
 | Row | Limit | Worst | Where | Source | State |
 |---|---|---|---|---|---|
 | function_typical, code error | at most 12 LSB | 5 LSB | typical | extracted | met |
 | function, code error | at most 12 LSB | 5 LSB | every corner | extracted | met |
 | dc_levels_inl | at most 3 LSB | 0.86 LSB | fast_hot | extracted | met, 0.43 LSB at typical |
-| offset | -8 to 8 LSB | -2.5 LSB | sample 6 | extracted | met |
-| gain_error | -2 to 2% | 1.23% | sample 12 | extracted | met, 0.77% margin |
+| offset | -8 to 8 LSB | 2.5 LSB | sample 28 | extracted | met |
+| gain_error | -2 to 2% | 1.23% | sample 2 | extracted | met, 0.77% margin |
 | comparator_noise | at most 600 uV | 296 uV | fast_hot | extracted, .noise estimate | met |
-| sampling_sfdr | at least 68 dB | 88.4 dB | fast_hot | extracted comparator and drivers as loads | met |
-| analog_power | at most 5 uW | 0.66 uW | typical | extracted | met |
+| sampling_sfdr | at least 68 dB | 88.9 dB | fast_hot | extracted comparator and drivers as loads | met |
+| analog_power | at most 5 uW | 0.67 uW | typical | extracted | met |
 | dnl_after_cal, ramp_dnl_error, enob_after_cal, model_agreement | | | | model | model not built |
 | logic_bench, logic_unknowns, flow_setup, flow_hold, flow_route | | | | | not built |
 
-The drawn core's own configuration passed DRC and LVS for both cells, and
-its noise row read 296 uV at fast_hot on the extracted comparator. The
+The drawn core's own configuration passed DRC and LVS for both cells. The
 project adds rows of its own, from the design reviews and the crossing
 sweep. They are listed in the following table, from the same run.
 
@@ -58,28 +57,27 @@ sweep. They are listed in the following table, from the same run.
 | top_plate_min | at least -0.2 V | -0.047 V | fast_hot | met |
 | first_valid_frame | exactly 2 | 2 | every corner | met |
 | ladder_off | at most 10 nA | 0.037 nA | fast_hot | met |
-| switch_voltage | at most 0.1 V above VDDA | 0.085 V | typical | met |
-| switch_voltage_high_boost | at most 0.1 V above VDDA | 0.072 V | ss, 1.32 V, -40 C | met |
-| switch_voltage_low_supply | at most 0.1 V above VDDA | 0.109 V | ff, 1.08 V, 85 C | missed, pending |
+| switch_voltage | at most 0.1 V above VDDA | 0.073 V | fast_hot | met |
+| switch_voltage_high_boost | at most 0.1 V above VDDA | 0.066 V | ss, 1.32 V, -40 C | met |
+| switch_voltage_low_supply | at most 0.1 V above VDDA | 0.073 V | ff, 1.08 V, 85 C | met |
+| switch_voltage_slow_hot | at most 0.1 V above VDDA | 0.069 V | ss, 1.08 V, 85 C | met |
+| sampling_sfdr_nyquist | at least 68 dB | 95.7 dB | slow_cold, 46.9 kHz | met |
 | comparator_offset_shift | at most 1 mV | 0.375 mV | sample 2 | met |
 | carry_step | at most 1 LSB | 2 LSB | fast_hot | missed, pending |
-| hold_error | at most 0.1 LSB | 5.38 LSB | fast_hot | missed, pending |
+| hold_error | at most 0.1 LSB | 5.33 LSB | fast_hot | missed, pending |
 | startup_first_valid, startup_offset, startup_gain_error | 2, -8 to 8 LSB, -2 to 2% | 2, -0.5 LSB, 1.12% | fast_hot, VR 10 us ahead and behind | met |
 | startup_vr_current | at most 20 uA | 8.6 uA | fast_hot, VR ahead | met |
-| common_mode_offset, common_mode_gain_error | -8 to 8 LSB, -2 to 2% | -0.5 LSB, 1.23% | fast_hot, 0.475 and 0.55 V | met |
+| common_mode_offset, common_mode_gain_error | -8 to 8 LSB, -2 to 2% | -0.5 LSB, 1.12% | fast_hot, 0.475 and 0.55 V | met |
 | common_mode_carry_step | at most 1 LSB | 2 LSB | fast_hot, 0.475 V | missed, pending |
 
-A later row, switch_voltage_slow_hot (ss, 1.08 V, 85 C), was added after
-that run from the crossing sweep. A run of that row alone read 0.119 V, and
-it stands in the pending list.
-
 The misses at fast_hot come from top_ground, which still leaks 2.9 nA from a
-plate at 0.5 V, while the sampling switch was brought from 5.9 to about
-0.4 nA by a series pair. Against the first converter, INL at fast_hot fell
-from 3.57 to 0.86 LSB and the ramp-rise error from 5 to 1 LSB, and the codes
-for the centres of 511 and 512 moved from 509 and 515 to 510 and 513. The
-crossing results are in the document Virtrim corner crossings, and the
-bench times in Virtrim bench run times.
+plate at 0.5 V with its gate at ground. Three attempts at it are recorded in
+the design notes (section 8). The third, a gate kicked below ground in two
+steps, met both carry rows and brought hold_error to 0.357 LSB in block runs,
+but its review found the plates returning to the input before the gate came
+back to ground, beyond the device-voltage rule, so it was taken out. The
+crossing results are in the document Virtrim corner crossings, and the bench
+times in Virtrim bench run times.
 
 ## 2 Use
 
