@@ -57,12 +57,15 @@ foreach side p n
     let index = index + 1
     set drain = $drains[$&index]
     set source = $sources[$&index]
-    let gate_source  = vecmax(abs(node_{$gate} - node_{$source}))
-    let gate_drain   = vecmax(abs(node_{$gate} - node_{$drain}))
-    let drain_source = vecmax(abs(node_{$drain} - node_{$source}))
-    let moving_largest = vecmax(abs(node_{$gate} - node_{$source})*moving)
-    let moving_largest = max(moving_largest, vecmax(abs(node_{$gate} - node_{$drain})*moving))
-    let moving_largest = max(moving_largest, vecmax(abs(node_{$drain} - node_{$source})*moving))
+    let gate_source_trace  = abs(node_{$gate} - node_{$source})
+    let gate_drain_trace   = abs(node_{$gate} - node_{$drain})
+    let drain_source_trace = abs(node_{$drain} - node_{$source})
+    let gate_source  = vecmax(gate_source_trace)
+    let gate_drain   = vecmax(gate_drain_trace)
+    let drain_source = vecmax(drain_source_trace)
+    let moving_largest = vecmax(gate_source_trace*moving)
+    let moving_largest = max(moving_largest, vecmax(gate_drain_trace*moving))
+    let moving_largest = max(moving_largest, vecmax(drain_source_trace*moving))
     if moving_largest > worst_moving
       let worst_moving = moving_largest
       set worst_moving_device = "$side $devices[$&index]"
