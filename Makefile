@@ -11,7 +11,7 @@ VERILATOR ?= verilator
 NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v $(NGSPICE)))/../share/ngspice/scripts)
 
 ROOT      := $(abspath .)
-RTL_CTRL  := $(ROOT)/rtl/sar_ctrl.sv
+RTL_CTRL  := $(ROOT)/rtl/cal_solve_pkg.sv $(ROOT)/rtl/cal_engine.sv $(ROOT)/rtl/sar_ctrl.sv
 RTL_COSIM := $(ROOT)/rtl/virtrim_cosim.sv
 COSIM_DIR := $(ROOT)/build/cosim
 COSIM_SO  := $(COSIM_DIR)/virtrim_cosim.so
@@ -80,6 +80,53 @@ lint:
 	$(VERILATOR) --lint-only -Wall --top-module virtrim_cosim $(RTL_COSIM) $(RTL_CTRL)
 
 # ------------------------------------------------------------------------------
+# flow
+# ------------------------------------------------------------------------------
+# Stock OpenROAD flow of the controller, timed at the slow and fast corners
+.PHONY: flow
+
+flow:
+	python3 tools/flow_bench.py --out build/flow
+
+# ------------------------------------------------------------------------------
+# model
+# ------------------------------------------------------------------------------
+# Real-number model of the analog path around the controller, clocked by a C++
+# main without --timing. -fno-localize is needed because Verilator 5.046 moves
+# a cdac's random state into its draw block and then splits that block into
+# functions that each start the state at zero.
+MODEL_DIR     := $(ROOT)/build/model
+MODEL_BLOCKS  := $(addprefix $(ROOT)/model/,driver3.sv beta_ladder.sv top_ground.sv \
+                 bootstrap_switch.sv cdac.sv comparator.sv virtrim_model.sv model_tb.sv)
+MODEL_SOURCES := $(ROOT)/model/model_pkg.sv $(RTL_CTRL) $(MODEL_BLOCKS) $(ROOT)/model/model_main.cpp
+MODEL_VFLAGS  := --cc --exe --build -O3 --x-initial 0 -fno-localize --timescale 1ns/1ps \
+                 --top-module model_tb -o Vmodel_tb -MAKEFLAGS "OPT_FAST=-O3 OPT_GLOBAL=-O2"
+
+.PHONY: model model-cases
+
+model: $(MODEL_DIR)/Vmodel_tb
+
+$(MODEL_DIR)/Vmodel_tb: $(MODEL_SOURCES)
+	rm -rf $(MODEL_DIR)
+	mkdir -p $(MODEL_DIR)
+	$(CLEAN_ENV) $(VERILATOR) $(MODEL_VFLAGS) -Mdir $(MODEL_DIR) $(MODEL_SOURCES) > $(MODEL_DIR)/build.log 2>&1 \
+	  || { cat $(MODEL_DIR)/build.log; exit 1; }
+	@echo "model: built $@"
+
+# Review cases at typical, 20 draws each, into build/model_cases.txt. The spec
+# rows stay unmeasured in this mode, so signoff's status is not the result.
+# The table is, and a case without figures fails the target.
+MODEL_CONFIG ?= signoff/virtrim.toml
+
+model-cases: model
+	rm -f build/model_cases.txt
+	-MODEL_CASES=$(ROOT)/build/model_cases.txt signoff sim $(MODEL_CONFIG) model \
+	  --corner typical --out build/model_cases
+	@test -s build/model_cases.txt || { echo "model-cases: no table written"; exit 1; }
+	@cat build/model_cases.txt
+	@! grep -q 'not computed' build/model_cases.txt || { echo "model-cases: a case has no figures"; exit 1; }
+
+# ------------------------------------------------------------------------------
 # tests and sign-off
 # ------------------------------------------------------------------------------
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -90,7 +137,7 @@ unit:
 converter: cosim
 	signoff sim signoff/virtrim.toml converter --corner typical
 
-signoff: cosim layout
+signoff: cosim layout model
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
@@ -123,6 +170,27 @@ $(CROSSING_RUNS): cosim layout
 # Comparator trip point against the transient step control of the frame benches
 step-check: cosim layout
 	signoff sim sweeps/sweeps.toml step_check --corner typical --out build/step_check
+
+# ------------------------------------------------------------------------------
+# datasheet curves
+# ------------------------------------------------------------------------------
+# The model bench at typical, one draw of it again without calibration, and
+# the comparator noise at six common modes at each corner. Needs matplotlib.
+DATASHEET := build/datasheet
+NOISE_CORNERS := slow_cold typical fast_hot
+
+.PHONY: datasheet-plots
+
+datasheet-plots: model layout-png
+	python3 -c 'import matplotlib' || python3 -m pip install --quiet matplotlib
+	mkdir -p $(DATASHEET)
+	signoff sim signoff/virtrim.toml model --corner typical --out $(DATASHEET)/model > $(DATASHEET)/model.log 2>&1
+	python3 tools/datasheet_plots.py deck $(DATASHEET)/comparator_noise_cm.sp
+	for corner in $(NOISE_CORNERS); do \
+	  signoff sim sweeps/datasheet.toml noise_cm --corner $$corner \
+	    --out $(DATASHEET)/noise_$$corner > $(DATASHEET)/noise_$$corner.log 2>&1 || exit 1; \
+	done
+	python3 tools/datasheet_plots.py plot $(DATASHEET)/model/spec/model/typical $(DATASHEET)/noise
 
 # ------------------------------------------------------------------------------
 # clean

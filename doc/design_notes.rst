@@ -473,3 +473,61 @@ Every code of the converter bench at typical was the same under both
 settings (eight DC levels and nine ramp points), as were the offset_gain
 codes (965 and 58) under all five. A tighter chgtol (1e-16) also held the
 trip point but took 194 s, and reltol 3e-4 saved nothing (164 s).
+
+17 Every comparator decision drew the same noise
+================================================
+
+The first logic-bench run put every DC level one code high, and the codes
+did not change with the seed. The model's random generator took its state as
+an inout argument of a package function. Built with --timing, Verilator 5.046
+did not write that state back when the function was called from an always
+block, so the state stayed at its first value and every decision got the same
+draw (1.7 mV at a 0.2 mV noise figure). A small standalone test showed the
+same mean and deviation (both 1.73 mV). The generator now takes its state by
+value, and each caller steps its state with skip() after a draw. The codes
+then came out exact, and the calibration length changed with the seed.
+
+18 A window cut at 32m+2 passed the weight checks
+=================================================
+
+With the stepper stopped at the first code 32m+2 (case 3 of the second
+reading), the logic bench still loaded weights within 0.19 LSB of those
+expected at 0.2 mV noise, because the cut biases every carry step by the same
+small amount and the solve spreads it thinly. The bench now also compares
+the counts of the two outer codes of every window, whose widths are equal.
+Their mean difference was -39 to -49 counts with the cut and within the
+six-count bound without it, for seeds 1 to 3.
+
+19 The calibration at fast_hot
+==============================
+
+The model at fast_hot gave a peak DNL after calibration of 1.0 LSB, a ramp
+DNL error of 0.613 LSB and 3 failed calibrations in 100 draws, while typical
+and slow_cold met both rows with margin. The block runs at fast_hot put the
+largest hold leak into a plate at 4.7 nA against 0.075 nA at typical, mostly
+through top_ground's clamp. One draw with the leak tables set to zero gave
+0.087 LSB and 9.79 bits, and one with the leak but without mismatch or noise
+failed its calibration and left code 511 at a DNL of -0.85. The leak moves a
+held plate by an amount that depends on its voltage, so the codes beside the
+mid-scale carry move as in the transistor runs' carry_step row (2 LSB), and
+the calibration, which corrects labels and not thresholds, cannot remove it.
+No fix was made in this issue. The rows stand open with the leak's three
+recorded attempts (section 8), and the way forward is still a HOLD output
+from sar_ctrl that ends the clamp's hold before the plates return.
+
+20 A planted VBETA slip that no model row caught
+================================================
+
+The first circuit fault planted for the model drew the ladder's lower
+resistor four units long, which puts VBETA near VR/17. At typical every one
+of the 100 calibrations failed, most windows at the upper carries were not
+found and nominal weights were loaded, yet the model rows passed, with a
+peak DNL of 0.198 LSB and a ramp DNL error of 0.356 LSB over the windows
+that were found. The unit mismatch of this array is small enough that the
+raw DNL meets the row without calibration, so a failed calibration goes
+unseen. The patch stays as a listed miss in the pending list. The fault
+entry instead types the unit side as 0.5 um in the cdac generator, which
+raised the peak DNL at typical to 1.01 LSB and the ramp DNL error to 0.62
+LSB. The model testbench's window search had to span the whole input range
+for that fault, because the smaller units raise the gain by about a fifth
+and moved the codes beyond the first 16 LSB search.

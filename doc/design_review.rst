@@ -28,9 +28,12 @@ the test or run that covers it, with the state of that test in this project.
      - serious
      - Six unknowns (decisions 1 to 5 and one scale for decisions 6 to 11),
        with the weights held to a sum of 1024 LSB.
-     - Model row dnl_after_cal over 100 draws, a model case with +0.01 unit
-       on the 8-unit capacitor, and a logic-bench case with every count
-       biased by +1. Not built yet (model and calibration engine).
+     - Model row dnl_after_cal over 100 draws at every corner (0.20 LSB at
+       typical, 0.17 at slow_cold, 1.0 at fast_hot, where the hold leak
+       sets it). Model case with +0.01 unit on the 8-unit capacitor
+       (make model-cases, 20 draws at typical): 0.145 LSB after calibration,
+       no CAL_FAIL. The case with every count biased by +1 was worked
+       through the solve's step formula only (see case DR8 below).
    * - DR2
      - Ramp windows placed open loop from the nominal equation are cut by a
        converter offset above about 1 LSB, and an 8 LSB offset always gives
@@ -39,8 +42,11 @@ the test or run that covers it, with the state of that test in this project.
      - Each window is found by a search for the first conversion that returns
        32m-2, then swept (at most 512 steps); only codes with both edges seen
        count, and H comes from the outer codes.
-     - Model runs with the offset forced to -8, -3, 0, +3 and +8 LSB and
-       VBETA at +-3%. Not built yet (model and calibration engine).
+     - Model cases with the offset forced to -8, -3, +3 and +8 LSB and
+       VBETA at -3% and +3% (make model-cases, 20 draws each at typical): no
+       CAL_FAIL, all 31 windows found in every draw, DNL after calibration
+       0.149 to 0.201 LSB and ramp DNL error 0.207 to 0.304 LSB. The weights
+       were not compared with the zero-offset run within 1/16 LSB.
    * - DR3
      - Calibration after every reset would make each transistor bench
        simulate about 8,000 conversions.
@@ -55,8 +61,13 @@ the test or run that covers it, with the state of that test in this project.
      - serious
      - Four conversions a ramp step (H = 256), and an ideal ramp at 1024
        counts a code as the reference.
-     - Model row ramp_dnl_error over 100 draws, and once at 0.6 mV noise.
-       Not built yet (model).
+     - Model row ramp_dnl_error over 100 draws at every corner (0.266 LSB at
+       typical, 0.207 at slow_cold, 0.613 at fast_hot, where the hold leak
+       sets it). The case at 0.6 mV of comparator noise (20 draws at
+       typical) gave 0.79 LSB, twice the limit, so four conversions a step
+       hold the row only for noise up to about 0.3 mV. The measured noise
+       at 0 V common mode is 135 to 296 uV over the corners. Listed as
+       ramp_noise_limit in the pending list.
    * - DR5
      - When TOPGND closes while the pattern drops, a weak ground switch lets
        TOPN head for -0.96 V, and the off sampling switch sees about 1.6 V.
@@ -86,16 +97,24 @@ the test or run that covers it, with the state of that test in this project.
        level. sar_ctrl stores every idle level as zero, so a simulator that
        starts registers at zero also shows them.
      - The power bench prints ladder_off_na (project row ladder_off, at most
-       10 nA). The Icarus reset test is not built yet (logic bench).
+       10 nA). The Icarus reset test (logic_unknowns) finds no unknown
+       output from the second clock edge of reset on, with CAL_EN low and
+       high, and the logic bench checks every analog control's level in
+       reset, LADDER_EN_B high among them.
    * - DR8
      - The calibrated-code formula lacked the LSB factor and d_11, and the
        step across a carry was not defined.
      - minor
      - CODE = clip(round(sum d_k W_k + d_11 - 1)) with W_k in LSB, and the
        carry step from the four codes around it.
-     - sar_ctrl implements the formula with nominal weights, checked by the
-       converter bench. The logic-bench cases with planted carry errors are
-       not built yet.
+     - sar_ctrl implements the formula, checked with nominal weights by the
+       converter bench. The generator test of the solve recovers planted
+       errors of +-0.3 unit on each of the five upper capacitors within
+       1/16 LSB. The logic bench plants +0.3 unit on the 128-unit capacitor
+       and requires the loaded weights within 0.19 LSB of the expected
+       ones. A bias of +1 on every count leaves the numerator of each step
+       unchanged and raises H by 1, which shrinks every step by a factor of
+       256/257 at H = 256. It was not run as a case.
    * - DR9
      - The step-offset budget was set at 0.05 V common mode, but the late
        decisions happen within a few mV of ground.
@@ -135,17 +154,21 @@ first converter issue and are handled as follows.
      - A second calibration measures codes that already carry the loaded
        weights and loads a wrong correction. On CAL_FAIL after an earlier
        success, nominal weights are not restored.
-     - not built yet
-     - The calibration engine must compute every calibration code with
-       nominal weights and load nominal weights on CAL_FAIL. The logic bench
-       must run two calibrations on one draw and require equal weights.
-       Listed under cal_engine in the pending list.
+     - fixed
+     - cal_engine computes every calibration code with nominal weights and
+       loads nominal weights on CAL_FAIL. The logic bench runs two
+       calibrations on one draw and requires equal weights within 0.25 LSB,
+       then a third with VBETA removed, which must raise CAL_FAIL and load
+       nominal weights.
    * - 3
      - Stopping a window at the first 32m+2 cuts the hits of code 32m+1 and
        biases every carry step by about +0.4 LSB.
-     - not built yet
-     - The stepper continues until code 32m+3 first appears and still counts
-       only codes 32m-2 to 32m+1. Listed under cal_engine and model.
+     - fixed
+     - The stepper continues until a code of 32m+3 or above first appears
+       and still counts only codes 32m-2 to 32m+1. The logic bench requires
+       the counts of the two outer codes of every window to agree within six
+       counts on average, and the planted fault cal_window_stops_early,
+       which stops at 32m+2, fails it by 39 to 49 counts.
    * - 4
      - The noise row names no common mode, and 0.5 V is the best case for a
        PMOS preamp, while the last decisions happen near 0 V.
@@ -156,11 +179,12 @@ first converter issue and are handled as follows.
    * - 5
      - CODE_VALID would pulse for calibration frames, which a user reads as
        input samples.
-     - not built yet
+     - fixed
      - CODE_VALID stays low and CODE unchanged in frames run by the
        calibration engine. CAL_DONE falls when a calibration starts and stays
        low with CAL_EN low. Frames requested on the test-pattern pins are
-       user frames and do raise CODE_VALID. Listed under cal_engine.
+       user frames and raise CODE_VALID. The logic bench checks each of
+       these through two calibrations.
 
 3 Findings on the first converter
 =================================

@@ -8,6 +8,10 @@
 // shows the idle levels even before the first reset edge, so the rppd ladder
 // is never left on.
 //
+// While cal_engine runs a calibration it owns every frame. Each is a test
+// frame with the engine's pattern, its code is computed with nominal weights
+// for the engine, and CODE and CODE_VALID are left unchanged.
+//
 // The driver controls and ladder_en_b move on both clock edges. Each is the
 // XOR of a rising-edge and a falling-edge flip-flop, of which only one changes
 // at any edge, so the output cannot glitch.
@@ -15,8 +19,8 @@
 module sar_ctrl (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       cal_en,       // unused until cal_engine exists
-    input  logic       cal_start,    // unused until cal_engine exists
+    input  logic       cal_en,
+    input  logic       cal_start,
     input  logic       dec,          // comparator decision, valid at clk fall
     input  logic       test_en,      // sampled at the start of each frame
     input  logic [9:0] test_c,       // coarse pattern bits, per capacitor
@@ -66,27 +70,33 @@ module sar_ctrl (
   logic       running;           // 0 in reset, 1 from the first P0 on
   logic [3:0] per;               // current period, 0..13 (valid when running)
   logic       tmode;             // current frame is a test frame
+  logic       cal_frame;         // current frame belongs to cal_engine
   logic [3:0] per_nx;
   logic       tmode_nx;
   logic       frame_start;       // the coming rising edge starts a P0
+  logic       cal_request;
+  logic       test_request;
 
-  assign frame_start = !running || (per == 4'd13);
-  assign per_nx      = frame_start ? 4'd0 : per + 4'd1;
-  assign tmode_nx    = frame_start ? test_en : tmode;
+  assign frame_start  = !running || (per == 4'd13);
+  assign test_request = test_en || cal_request;
+  assign per_nx       = frame_start ? 4'd0 : per + 4'd1;
+  assign tmode_nx     = frame_start ? test_request : tmode;
 
   always_ff @(posedge clk or negedge rst_ni) begin
     if (!rst_ni) begin
-      running <= 1'b0;
-      per     <= 4'd0;
-      tmode   <= 1'b0;
-      sample  <= 1'b0;
-      topgnd  <= 1'b0;
+      running   <= 1'b0;
+      per       <= 4'd0;
+      tmode     <= 1'b0;
+      cal_frame <= 1'b0;
+      sample    <= 1'b0;
+      topgnd    <= 1'b0;
     end else begin
-      running <= 1'b1;
-      per     <= per_nx;
-      tmode   <= tmode_nx;
-      sample  <= (per_nx <= 4'd1) && !tmode_nx;
-      topgnd  <= (per_nx <= 4'd1) &&  tmode_nx;
+      running   <= 1'b1;
+      per       <= per_nx;
+      tmode     <= tmode_nx;
+      cal_frame <= frame_start ? cal_request : cal_frame;
+      sample    <= (per_nx <= 4'd1) && !tmode_nx;
+      topgnd    <= (per_nx <= 4'd1) &&  tmode_nx;
     end
   end
 
@@ -132,6 +142,11 @@ module sar_ctrl (
   logic [9:0] gp_rn, gn_rn, mp_rn, mn_rn;
   logic       lad_rn;
   logic [9:0] pat_c, pat_q;
+  logic [9:0] cal_c, cal_q;
+  logic [9:0] apply_c, apply_q;
+
+  assign apply_c = cal_frame ? cal_c : test_c;
+  assign apply_q = cal_frame ? cal_q : test_q;
 
   always_comb begin
     gp_rn  = gp;
@@ -144,7 +159,7 @@ module sar_ctrl (
       gn_rn  = '0;
       mp_rn  = '0;
       mn_rn  = '0;
-      lad_rn = test_en;
+      lad_rn = test_request;
     end else if (tmode && per == 4'd0) begin
       mp_rn = pat_c & ~pat_q;
       mn_rn = ~pat_c & pat_q;
@@ -188,10 +203,10 @@ module sar_ctrl (
         // Every plate that leaves VR goes to VBETA first. The ladder's 2 kOhm
         // tap then limits the current that the held top plate must sink,
         // and the plates meant for ground follow half a period later.
-        gp_fn = test_c;
-        mp_fn = test_c;
-        gn_fn = ~test_c;
-        mn_fn = ~test_c;
+        gp_fn = apply_c;
+        mp_fn = apply_c;
+        gn_fn = ~apply_c;
+        mn_fn = ~apply_c;
       end else if (tmode && per == 4'd2) begin
         gp_fn  = '0;
         gn_fn  = '0;
@@ -221,8 +236,8 @@ module sar_ctrl (
       pat_c <= '0;
       pat_q <= '0;
     end else if (running && tmode && per == 4'd0) begin
-      pat_c <= test_c;
-      pat_q <= test_q;
+      pat_c <= apply_c;
+      pat_q <= apply_q;
     end
   end
 
@@ -245,18 +260,13 @@ module sar_ctrl (
   // ---------------------------------------------------------------------------
   // Weight registers, 1/16 LSB, indexed by capacitor index.  Stored as
   // w_x = W ^ w_nom so that they reset (and power up in Verilator) to the
-  // nominal weights.  Nothing loads them yet: cal_engine will drive w_load,
-  // w_sel and w_data.
+  // nominal weights.  cal_engine loads them one a clock.
   // ---------------------------------------------------------------------------
   logic [WW-1:0] w_x [10];
   logic [WW-1:0] w   [10];
   logic          w_load;
   logic [3:0]    w_sel;
   logic [WW-1:0] w_data;
-
-  assign w_load = 1'b0;          // hook for cal_engine
-  assign w_sel  = 4'd0;
-  assign w_data = '0;
 
   always_ff @(posedge clk or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -274,6 +284,7 @@ module sar_ctrl (
   // ---------------------------------------------------------------------------
   // Code accumulator (falling edge): cleared at P2, adds W of the capacitor
   // decided at P3..P12 when dec = 1, and 1 LSB (16) for decision 11 at P13.
+  // Calibration frames add nominal weights, whatever weights are loaded.
   // ---------------------------------------------------------------------------
   logic [AW-1:0] acc;
   logic [WW-1:0] w_sel_dec;
@@ -281,7 +292,7 @@ module sar_ctrl (
   always_comb begin
     w_sel_dec = '0;
     for (int i = 0; i < 10; i++)
-      if (sw_idx == 4'(i)) w_sel_dec = w[i];
+      if (sw_idx == 4'(i)) w_sel_dec = cal_frame ? w_nom(i) : w[i];
   end
 
   always_ff @(negedge clk or negedge rst_ni) begin
@@ -313,18 +324,29 @@ module sar_ctrl (
       code       <= '0;
       code_valid <= 1'b0;
     end else begin
-      code_valid <= running && (per == 4'd13);
-      if (running && per == 4'd13) code <= code_nx;
+      code_valid <= running && (per == 4'd13) && !cal_frame;
+      if (running && per == 4'd13 && !cal_frame) code <= code_nx;
     end
   end
 
   // ---------------------------------------------------------------------------
-  // Calibration status: no calibration exists yet.
+  // Calibration engine
   // ---------------------------------------------------------------------------
-  assign cal_done = 1'b0;
-  assign cal_fail = 1'b0;
-
-  logic unused;
-  assign unused = ^{cal_en, cal_start};
+  cal_engine u_cal (
+      .clk           (clk),
+      .rst_n         (rst_ni),
+      .cal_en        (cal_en),
+      .cal_start     (cal_start),
+      .frame_end     (running && per == 4'd13 && cal_frame),
+      .frame_code    (code_nx),
+      .frame_request (cal_request),
+      .pattern_c     (cal_c),
+      .pattern_q     (cal_q),
+      .w_load        (w_load),
+      .w_sel         (w_sel),
+      .w_data        (w_data),
+      .cal_done      (cal_done),
+      .cal_fail      (cal_fail)
+  );
 
 endmodule

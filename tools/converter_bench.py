@@ -10,6 +10,7 @@ import sys
 
 from codes import CodeError, fail, read_codes
 from converter_codes import DC_CODES, FINE, figures
+import model_bench
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -79,6 +80,19 @@ def combine(parts):
     return values, dc, ramp
 
 
+def model_difference(header, netlist, folder, transistor_codes):
+    """Worst difference between the model's codes and the transistors' on
+    the eight DC levels, with the model's parameters from block runs at the
+    same corner."""
+    vref = model_bench.header_value(header, r"^\.param\s+vref\s*=\s*([-+0-9.eE]+)", "vref")
+    lsb = 2 * vref / 1024
+    levels = [(code - 511.5) * lsb for code in DC_CODES]
+    parameters = model_bench.block_parameters(header, netlist, os.path.join(folder, "blocks"))
+    model_codes = model_bench.dc_codes(parameters, levels, os.path.join(folder, "model"))
+    print("Model DC level codes: " + " ".join(str(code) for code in model_codes))
+    return max(abs(model - transistor) for model, transistor in zip(model_codes, transistor_codes))
+
+
 def main():
     try:
         header, netlist, folder = (os.environ[name] for name in
@@ -118,6 +132,10 @@ def main():
 
     print("DC level codes: " + " ".join(str(code) for code in dc))
     print("Ramp codes: " + " ".join(str(code) for code in ramp))
+    try:
+        values["model_diff_lsb"] = model_difference(header, netlist, folder, dc)
+    except (model_bench.BenchError, OSError) as error:
+        fail(f"model: {error}")
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
 

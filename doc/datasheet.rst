@@ -1,0 +1,381 @@
+==================
+Virtrim datasheet
+==================
+
+1 Description
+=============
+
+Virtrim is a 10-bit, 100 kS/s fully differential SAR ADC for IHP SG13G2
+(sg13_lv devices). It samples a 2 Vpp differential input on the top plates of
+two 513-unit cap_cmim arrays through bootstrapped switches, switches the
+arrays monotonically with one unit of redundancy, and makes eleven decisions
+a conversion with a dynamic two-stage comparator. Three-level bottom-plate
+drivers can also reach VBETA = VR/64 from a power-gated rppd ladder, so that
+coarse and fine patterns held on the arrays form an embedded ramp. At start-up
+the controller steps that ramp across the 31 major carries of the upper five
+bits, counts the hits of the codes beside each carry, solves for the weights of
+the first five decisions and one scale for the rest, and applies them to every
+later code. No analog element is trimmed.
+
+The block diagram is shown below. The controller (sar_ctrl with cal_engine)
+is synthesised from SystemVerilog into sg13g2_stdcell cells, and kit buffer
+cells sit between the logic and the analog inputs.
+
+::
+
+    VINP --[bootstrap_switch]--+-- TOPP --+-- cdac P (513 units) <-- driver3 x10 --+
+                      [top_ground]         +--> comparator --> DEC --> sar_ctrl ----+--> CODE[9:0]
+    VINN --[bootstrap_switch]--+-- TOPN --+-- cdac N (513 units) <-- driver3 x10 --+    CODE_VALID
+    VR ---> driver3 high level, dummy units, beta_ladder --> VBETA     (cal_engine)      CAL_DONE, CAL_FAIL
+
+Every figure in this datasheet names its source: transistors (the whole
+converter in ngspice with the controller under d_cosim, the comparator and
+drivers extracted from their layout, every other block schematic), the
+model (a real-number SystemVerilog model of the analog path with the real
+controller, its parameters taken from block simulations at the same corner)
+or the flow (the routed controller). Unless stated otherwise they come from
+the clean-clone CI run named in section 4.
+
+2 Pins
+======
+
+The pins are listed in the following table. Logic inputs and outputs are at
+VDDD levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VINP, VINN
+     - analog input
+     - differential input, common mode 0.475 to 0.55 V
+   * - VR
+     - analog input
+     - reference, 1.0 V, sets the full scale to 2 VR peak to peak
+   * - CLK
+     - input
+     - 1.4 MHz clock, 14 periods a conversion
+   * - RST_N
+     - input
+     - asynchronous reset, active low, released on a rising clock edge
+   * - CAL_EN
+     - input
+     - calibration enable, read after reset and on CAL_START; low gives
+       nominal weights from the first frame
+   * - CAL_START
+     - input
+     - a rising edge with CAL_EN high starts a new calibration; held for at
+       least one clock period
+   * - TEST_EN, TEST_C[9:0], TEST_Q[9:0]
+     - input
+     - test pattern frames (section 6); tie low in normal use
+   * - CODE[9:0]
+     - output
+     - conversion result, held between updates
+   * - CODE_VALID
+     - output
+     - high for one period when CODE has been updated
+   * - CAL_DONE
+     - output
+     - low while a calibration runs, high after it ends, low with CAL_EN low
+   * - CAL_FAIL
+     - output
+     - high after a calibration that failed and loaded nominal weights
+   * - VDDA, VDDD, VSS
+     - supply
+     - analog and logic supplies and ground
+
+3 Operating conditions
+======================
+
+The converter is specified over the conditions in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDDA, VDDD
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - VR
+     -
+     - 1.0
+     -
+     - V
+   * - Clock frequency
+     -
+     - 1.4
+     -
+     - MHz
+   * - Input common mode
+     - 0.475
+     - 0.5
+     - 0.55
+     - V
+   * - Input source resistance
+     -
+     - 1
+     -
+     - kOhm
+
+The supplies and the reference may come up in either order. The corners are
+typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and
+fast_hot (ff, 1.32 V, 85 C, passives bcs).
+
+4 Electrical characteristics
+============================
+
+The figures below come from the clean-clone CI run of commit @@COMMIT@@
+(`signoff run` on signoff/virtrim.toml), over the three corners, or over the
+30 mismatch samples at typical where stated. The model figures are the worst
+of 100 seeded draws at each corner. Min and max are over the corners or
+samples; typ is the typical corner without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Resolution
+     -
+     - 10
+     -
+     - bits
+     -
+   * - Sample rate
+     -
+     - 100
+     -
+     - kS/s
+     -
+   * - INL of eight DC levels, before calibration
+     - 0.43
+     - 0.43
+     - 0.86
+     - LSB
+     - transistors
+   * - Offset (30 samples)
+     - -2.5
+     -
+     - 2.5
+     - LSB
+     - transistors
+   * - Gain error (30 samples)
+     - 1.12
+     -
+     - 1.23
+     - %
+     - transistors
+   * - Comparator noise, .noise estimate
+     - 135
+     - 203
+     - 296
+     - uV rms
+     - transistors (extracted comparator)
+   * - SFDR, 10 kHz full-scale sine, 128 samples
+     - 88.9
+     - 104.0
+     - 104.0
+     - dB
+     - transistors (switch and arrays)
+   * - Peak DNL after calibration
+     - 0.17
+     - 0.20
+     - 1.0
+     - LSB
+     - model
+   * - Ramp DNL error, peak to peak
+     - 0.21
+     - 0.27
+     - 0.61
+     - LSB
+     - model
+   * - ENOB after calibration
+     - 9.12
+     - 9.82
+     - 9.87
+     - bits
+     - model
+   * - Model against transistors, eight DC levels
+     - @@DIFF_MIN@@
+     - @@DIFF_TYP@@
+     - @@DIFF_MAX@@
+     - LSB
+     - model and transistors
+   * - Analog power, 100 kS/s, calibration off
+     -
+     - 0.67
+     -
+     - uW
+     - transistors
+
+The fast_hot corner misses the specification's peak DNL after calibration
+(0.5 LSB) and the ramp DNL error (0.4 LSB). At 85 C the held top plates leak
+up to 4.7 nA, mostly through top_ground's off clamp, which moves the codes
+near the mid-scale carry by up to 2 LSB before calibration and, in some
+draws, makes the calibration fail. The same leak fails the hold error and
+carry step rows of the transistor runs. These rows stand open in
+signoff/pending with their figures.
+
+5 Frame timing
+==============
+
+A conversion takes 14 clock periods, P0 to P13, as given in the following
+table. CODE changes, and CODE_VALID is high, for the period after P13.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Period
+     - Normal frame
+     - Test or calibration frame
+   * - P0, P1
+     - SAMPLE high, bottom plates at VR, top plates track the inputs
+     - TOPGND high, plates back to VR at the rising edge of P0, the pattern
+       applied at its falling edge
+   * - P2
+     - SAMPLE falls at the rising edge
+     - TOPGND falls at the rising edge, every plate returns to VR at the
+       falling edge
+   * - P3 to P13
+     - decision k at the rising edge of P(k+2), one driver switched at the
+       falling edge
+     - as a normal frame
+
+With CAL_EN low, CODE_VALID first rises in the second frame after the release
+of RST_N (transistors, every corner).
+
+6 Test mode and calibration
+===========================
+
+A frame that starts with TEST_EN high is a test frame. Capacitor i (weight
+w_i units) then carries the coarse bit TEST_C[i] and the fine bit TEST_Q[i],
+and after the hold step the code is close to
+
+    CODE = (2 - 1/64) C + Q/64,    C = sum TEST_C[i] w_i,  Q = sum TEST_Q[i] w_i
+
+so the fine term steps 1/64 LSB a count. Test frames requested on the pins
+raise CODE_VALID as normal frames do.
+
+With CAL_EN high, a calibration runs after reset and on each CAL_START edge.
+It owns its frames, so CODE_VALID stays low and CODE holds its value while it
+runs, and every code it reads is computed with nominal weights. For each
+carry at code 32m (m = 1 to 31) it searches C for the largest pattern that
+converts to at most 32m-3, steps Q one conversion a step to the first code
+32m-2, then makes four conversions a step until a code of 32m+3 or above
+appears, counting codes 32m-2 to 32m+1. The carry step is
+(h(32m-1) + h(32m) - h(32m-2) - h(32m+1)) / H with H the mean count of the two
+outer codes, so a static error of VBETA drops out. A fixed least-squares map
+turns the 31 steps into the weights of decisions 1 to 5 and one scale for
+decisions 6 to 10, held to a sum of 1024 LSB in steps of 1/16 LSB. A
+calibration takes about 42,000 conversions (0.42 s), between 41,572 and
+41,956 in the logic bench's runs.
+
+CAL_FAIL is raised, and nominal weights are loaded, when a window is not
+found, one of its four codes gets no count, or a weight would move by more
+than 2 LSB. The code is then
+
+    CODE = clip(round(sum d_k W_k + d_11 - 1), 0, 1023)
+
+with W_k the loaded weight of decision k in LSB (nominal 512, 256, ..., 2, 2).
+
+The review cases of the calibration were run on the model at typical (make
+model-cases, 20 draws each), with the results in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - CAL_FAIL draws
+     - Peak DNL after calibration (LSB)
+     - Ramp DNL error (LSB)
+   * - nominal
+     - 0
+     - 0.200
+     - 0.232
+   * - +0.01 unit on the 8-unit capacitor
+     - 0
+     - 0.145
+     - 0.202
+   * - offset forced to -8, -3, +3, +8 LSB
+     - 0
+     - 0.149 to 0.201
+     - 0.207 to 0.304
+   * - VBETA -3% and +3%
+     - 0
+     - 0.169 to 0.177
+     - 0.214 to 0.242
+   * - comparator noise 0.6 mV
+     - 0
+     - 0.161
+     - 0.792
+
+Four conversions a ramp step keep the ramp DNL error within 0.4 LSB only for
+comparator noise up to about 0.3 mV, against 135 to 296 uV measured.
+
+7 Power and figure of merit
+===========================
+
+The analog power is 0.67 uW at 100 kS/s at typical, reference charge
+included, from the power bench (transistors, calibration off). The logic
+draws 151 uW by the flow's power report of the routed controller
+at its fast library corner (1.32 V) with the timer's default switching
+activity, which is an estimate and not a simulation of the converter's
+activity. With the typical ENOB of 9.82 bits from the model, the
+Walden figure of merit P / (2^ENOB fs) is 7.4 fJ a conversion step
+for the analog power alone and 1.68 pJ with the logic power added.
+
+The controller takes 5,712 cells on a core of 239,441 um2 in
+sg13g2_stdcell, routed with no violation, with a worst setup slack of
+104.4 ns and a worst hold slack of 0.18 ns over the slow and fast
+library corners with a 5% derate (flow).
+
+8 Layout
+========
+
+The comparator and a row of twenty driver3 cells are drawn by one KLayout
+script from the kit's device cells and pass the kit's DRC and an LVS match.
+The comparator's input pair and latch pair are interdigitated with dummies.
+The arrays, switches, top_ground and ladder are not drawn yet, and their
+routing stands in the simulations as estimated wire loads.
+
+.. image:: comparator_layout.png
+
+.. image:: driver3_layout.png
+
+9 Curves
+========
+
+The curves below were made by `make datasheet-plots` on commit @@PLOTCOMMIT@@.
+The DNL and INL of draw 0 of the model at typical are shown before and after
+calibration, each from a ramp at 256 counts a code.
+
+.. image:: model_dnl_inl.png
+
+The spectrum of the calibrated 67-cycle sine of the same draw (4096 samples,
+model) is shown below.
+
+.. image:: model_spectrum.png
+
+The comparator's input-referred noise against the input common mode, an
+estimate from .noise on the extracted comparator, is shown for the three
+corners.
+
+.. image:: comparator_noise_cm.png

@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# logic_bench.py    Controller bench around the model, and reset test
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+RTL = ["rtl/cal_solve_pkg.sv", "rtl/cal_engine.sv", "rtl/sar_ctrl.sv"]
+MODEL = ["model/model_pkg.sv", "model/beta_ladder.sv", "model/bootstrap_switch.sv",
+         "model/cdac.sv", "model/comparator.sv", "model/driver3.sv",
+         "model/top_ground.sv", "model/virtrim_model.sv"]
+
+# Typical block figures, fixed, because this bench judges the logic. The
+# draw has no mismatch and +0.3 unit on the 128-unit capacitor.
+PLUSARGS = ["+params=" + os.path.join(ROOT, "tests/cases/logic_params.txt"),
+            "+mismatch=0", "+cap_error_index=8", "+cap_error_units=0.3", "+seed=1"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def run(command, folder, log_name):
+    """Run a command in folder with its output in log_name; its output."""
+    log = os.path.join(folder, log_name)
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = open(log).read()
+    if result.returncode != 0:
+        raise BenchError(f"{' '.join(command[:2])} exited with {result.returncode}, see {log}")
+    return text
+
+
+def figure(text, name, where):
+    """The one value printed as 'name = N' in text."""
+    found = re.findall(rf"^{name} = (\d+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{where}: expected one line '{name} = N', found {len(found)}")
+    return int(found[0])
+
+
+def model_bench(folder):
+    """Failures of the self-checking bench, built here from the sources."""
+    sources = [os.path.join(ROOT, path) for path in MODEL[:1] + RTL + MODEL[1:]]
+    sources.append(os.path.join(ROOT, "tb/logic_tb.sv"))
+    run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+         "--top-module", "logic_tb", "-Mdir", "obj", "-o", "logic_tb"] + sources,
+        folder, "build.log")
+    text = run([os.path.join(folder, "obj", "logic_tb")] + PLUSARGS, folder, "logic.log")
+    for line in text.splitlines():
+        if line.startswith("FAIL "):
+            print(line)
+    checks = figure(text, "checks", "logic.log")
+    if checks < 10:
+        raise BenchError(f"logic.log: only {checks} checks ran")
+    return figure(text, "failures", "logic.log")
+
+
+def reset_test(folder):
+    """Outputs still unknown after reset in Icarus."""
+    sources = [os.path.join(ROOT, "tb/reset_tb.sv")] + [os.path.join(ROOT, path) for path in RTL]
+    run(["iverilog", "-g2012", "-o", "reset.vvp"] + sources, folder, "reset_build.log")
+    text = run(["vvp", "-n", "reset.vvp"], folder, "reset.log")
+    for line in text.splitlines():
+        if line.startswith("unknown output "):
+            print(line)
+    return figure(text, "unknown_outputs", "reset.log")
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("logic_bench: SIGNOFF_DIR is not set", file=sys.stderr)
+        sys.exit(2)
+    os.makedirs(folder, exist_ok=True)
+    try:
+        failures = model_bench(folder)
+        unknown = reset_test(folder)
+    except BenchError as error:
+        print(f"logic_bench: {error}", file=sys.stderr)
+        sys.exit(1)
+
+    # an unknown output after reset fails the reset test, which counts once
+    print(f"failures = {failures + (1 if unknown else 0)}")
+    print(f"unknown_outputs = {unknown}")
+
+
+if __name__ == "__main__":
+    main()

@@ -23,13 +23,15 @@ the capacitor weights. No analog element is trimmed. A 1.0 V reference and a
 The figures below come from a clean-clone run of the CI script (`bash
 .ci/run` with an empty HOME, which ends in `signoff run` on
 signoff/core.toml and signoff/virtrim.toml with signoff 1.6c) on 22 December
-2026, on commit fdf24bc. It took 29 minutes on eight cores. The comparator and
+2026, on commit @@COMMIT@@. It took @@MINUTES@@ minutes on eight cores. The comparator and
 the twenty drivers are drawn, and every converter-level bench simulates them
 extracted from their layout, with capacitance, while the switches,
 top_ground, arrays and ladder stay schematic with estimated wire loads. In the
 Source column, extracted means that the comparator and drivers came from
 their layouts and every other block from its schematic. The logic runs under
-d_cosim, and the real-number model does not exist yet. Worst means the worst
+d_cosim, and the model rows come from the real-number model with the real
+controller, 100 seeded draws a corner, its parameters taken from block runs
+at the same corner. Worst means the worst
 of the typical, slow_cold and fast_hot corners, or of 30 mismatch samples at
 typical. The verdicts were SIGNOFF PASS for the drawn core and SIGNOFF OPEN
 for the converter, with every failing row in signoff/pending.
@@ -44,8 +46,15 @@ for the converter, with every failing row in signoff/pending.
 | comparator_noise | at most 600 uV | 296 uV | fast_hot | extracted, .noise estimate | met |
 | sampling_sfdr | at least 68 dB | 88.9 dB | fast_hot | extracted comparator and drivers as loads | met |
 | analog_power | at most 5 uW | 0.67 uW | typical | extracted | met |
-| dnl_after_cal, ramp_dnl_error, enob_after_cal, model_agreement | | | | model | model not built |
-| logic_bench, logic_unknowns, flow_setup, flow_hold, flow_route | | | | | not built |
+| dnl_after_cal | at most 0.5 LSB | 1.0 LSB | fast_hot | model, 100 draws | missed at fast_hot, pending; 0.20 at typical, 0.17 at slow_cold |
+| ramp_dnl_error | at most 0.4 LSB | 0.61 LSB | fast_hot | model, 100 draws | missed at fast_hot, pending; 0.27 at typical, 0.21 at slow_cold |
+| enob_after_cal (stretch) | at least 9.3 bits | 9.12 bits | fast_hot | model, 100 draws | missed at fast_hot; 9.82 at typical, 9.87 at slow_cold |
+| model_agreement | at most 1 LSB | @@DIFF@@ LSB | every corner | model and extracted | met |
+| logic_bench | 0 failures | 0 | | model and RTL | met |
+| logic_unknowns | 0 outputs | 0 | | RTL in Icarus | met |
+| flow_setup | at least 0 ns | 104.4 ns | slow and fast | routed controller | met |
+| flow_hold | at least 0 ns | 0.18 ns | slow and fast | routed controller | met |
+| flow_route | 0 violations | 0 | | routed controller | met |
 
 The drawn core's own configuration passed DRC and LVS for both cells. The
 project adds rows of its own, from the design reviews and the crossing
@@ -70,14 +79,15 @@ sweep. They are listed in the following table, from the same run.
 | common_mode_offset, common_mode_gain_error | -8 to 8 LSB, -2 to 2% | -0.5 LSB, 1.12% | fast_hot, 0.475 and 0.55 V | met |
 | common_mode_carry_step | at most 1 LSB | 2 LSB | fast_hot, 0.475 V | missed, pending |
 
-The misses at fast_hot come from top_ground, which still leaks 2.9 nA from a
-plate at 0.5 V with its gate at ground. Three attempts at it are recorded in
+The misses at fast_hot, the model's included, come from top_ground, which
+still leaks 2.9 nA from a plate at 0.5 V with its gate at ground. Three attempts at it are recorded in
 the design notes (section 8). The third, a gate kicked below ground in two
 steps, met both carry rows and brought hold_error to 0.357 LSB in block runs,
 but its review found the plates returning to the input before the gate came
 back to ground, beyond the device-voltage rule, so it was taken out. The
 crossing results are in the document Virtrim corner crossings, and the bench
-times in Virtrim bench run times.
+times in Virtrim bench run times. The converter's characteristics for a user, with
+its pins, timing and calibration, are in the document Virtrim datasheet.
 
 ## 2 Use
 
@@ -98,12 +108,20 @@ scripts, then `signoff run` on every configuration in signoff/):
 
     make test
 
+The model is built by `make model` (Verilator) and run by the model bench,
+which first makes its block simulations at the corner. `make model-cases`
+runs the review cases of the calibration on the model at typical, `make flow`
+runs the OpenROAD flow of the controller into build/flow, and `make
+datasheet-plots` makes the datasheet's curves in doc/ (it needs matplotlib).
+
 Two sweeps run outside CI. `make -j8 crossings` runs the shortest bench of
 each block at the corner crossings of sweeps/sweeps.toml, and `make
 step-check` finds the comparator's trip point under the frame benches' time
 step control and under a 25 ps reference.
 
-The project needs ngspice 45 with d_cosim, Verilator, Python 3 with pytest,
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys
+with read_slang, OpenROAD with OpenROAD-flow-scripts at $FLOW_HOME, Python 3
+with NumPy and pytest,
 a Python with KLayout's module (`$PYTHON_EXE`), the IHP SG13G2 PDK under
 $PDK_ROOT, and the sign-off command `signoff`, which is installed on the build
 machine and not part of this repository and runs KLayout, Magic and Netgen
@@ -118,11 +136,14 @@ The following table lists the folders.
 | Folder | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block, sar_core and the top level virtrim |
-| rtl/ | sar_ctrl and its d_cosim wrapper |
+| rtl/ | sar_ctrl, cal_engine, the generated solve package and the d_cosim wrapper |
+| model/ | real-number SystemVerilog model of the analog path, one module a block, and its testbench |
+| tb/ | the controller's self-checking bench around the model and the Icarus reset test |
+| flow/ | settings, constraints and script of the stock OpenROAD flow for the controller |
 | layout/ | the KLayout script that draws the comparator and driver3 |
 | benches/ | ngspice testbenches |
-| tools/ | measurement scripts that benches run, the cdac netlist generator and the layout picture script |
+| tools/ | command benches and measurement scripts, the cdac and solve generators, the layout and datasheet picture scripts |
 | tests/ | unit tests of the measurement scripts, and the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| sweeps/ | the crossing corners and the step check, run outside CI |
-| doc/ | design review, design notes, bench run times and layout pictures |
+| sweeps/ | the crossing corners, the step check and the datasheet's noise sweep, run outside CI |
+| doc/ | datasheet, design review, design notes, bench run times and pictures |
