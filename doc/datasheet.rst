@@ -138,7 +138,7 @@ fast_hot (ff, 1.32 V, 85 C, passives bcs).
 4 Electrical characteristics
 ============================
 
-The figures below come from the clean-clone CI run of commit @@COMMIT@@
+The figures below come from the clean-clone CI run of commit a658c06
 (`signoff run` on signoff/virtrim.toml), over the three corners, or over the
 30 mismatch samples at typical where stated. The model figures are the worst
 of 100 seeded draws at each corner. Min and max are over the corners or
@@ -202,21 +202,21 @@ samples; typ is the typical corner without mismatch.
      - LSB
      - model
    * - Ramp DNL error, peak to peak
-     - 0.21
-     - 0.27
-     - 0.61
+     - 0.23
+     - 0.23
+     - 0.69
      - LSB
      - model
    * - ENOB after calibration
-     - 9.12
-     - 9.82
+     - 9.10
+     - 9.83
      - 9.87
      - bits
      - model
    * - Model against transistors, eight DC levels
-     - @@DIFF_MIN@@
-     - @@DIFF_TYP@@
-     - @@DIFF_MAX@@
+     - 1
+     - 1
+     - 1
      - LSB
      - model and transistors
    * - Analog power, 100 kS/s, calibration off
@@ -297,7 +297,8 @@ than 2 LSB. The code is then
 with W_k the loaded weight of decision k in LSB (nominal 512, 256, ..., 2, 2).
 
 The review cases of the calibration were run on the model at typical (make
-model-cases, 20 draws each), with the results in the following table.
+model-cases on commit a658c06, 20 draws each), with the results in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -308,27 +309,27 @@ model-cases, 20 draws each), with the results in the following table.
      - Ramp DNL error (LSB)
    * - nominal
      - 0
-     - 0.200
-     - 0.232
+     - 0.173
+     - 0.223
    * - +0.01 unit on the 8-unit capacitor
      - 0
-     - 0.145
-     - 0.202
+     - 0.149
+     - 0.227
    * - offset forced to -8, -3, +3, +8 LSB
      - 0
-     - 0.149 to 0.201
-     - 0.207 to 0.304
+     - 0.149 to 0.189
+     - 0.199 to 0.355
    * - VBETA -3% and +3%
      - 0
-     - 0.169 to 0.177
-     - 0.214 to 0.242
+     - 0.145 to 0.157
+     - 0.206 to 0.208
    * - comparator noise 0.6 mV
      - 0
-     - 0.161
-     - 0.792
+     - 0.181
+     - 0.650
 
 Four conversions a ramp step keep the ramp DNL error within 0.4 LSB only for
-comparator noise up to about 0.3 mV, against 135 to 296 uV measured.
+comparator noise up to about 0.35 mV, against 135 to 296 uV measured.
 
 7 Power and figure of merit
 ===========================
@@ -338,9 +339,9 @@ included, from the power bench (transistors, calibration off). The logic
 draws 151 uW by the flow's power report of the routed controller
 at its fast library corner (1.32 V) with the timer's default switching
 activity, which is an estimate and not a simulation of the converter's
-activity. With the typical ENOB of 9.82 bits from the model, the
-Walden figure of merit P / (2^ENOB fs) is 7.4 fJ a conversion step
-for the analog power alone and 1.68 pJ with the logic power added.
+activity. With the typical ENOB of 9.83 bits from the model, the
+Walden figure of merit P / (2^ENOB fs) is 7.3 fJ a conversion step
+for the analog power alone and 1.67 pJ with the logic power added.
 
 The controller takes 5,712 cells on a core of 239,441 um2 in
 sg13g2_stdcell, routed with no violation, with a worst setup slack of
@@ -352,7 +353,9 @@ library corners with a 5% derate (flow).
 
 The comparator and a row of twenty driver3 cells are drawn by one KLayout
 script from the kit's device cells and pass the kit's DRC and an LVS match.
-The comparator's input pair and latch pair are interdigitated with dummies.
+The matched devices of the comparator sit between dummy devices, and the
+input pair's halves and their wiring are mirrored so that both sides carry
+the same wiring capacitance.
 The arrays, switches, top_ground and ladder are not drawn yet, and their
 routing stands in the simulations as estimated wire loads.
 
@@ -363,7 +366,7 @@ routing stands in the simulations as estimated wire loads.
 9 Curves
 ========
 
-The curves below were made by `make datasheet-plots` on commit @@PLOTCOMMIT@@.
+The curves below were made by `make datasheet-plots` on commit a658c06.
 The DNL and INL of draw 0 of the model at typical are shown before and after
 calibration, each from a ramp at 256 counts a code.
 

@@ -501,9 +501,11 @@ six-count bound without it, for seeds 1 to 3.
 19 The calibration at fast_hot
 ==============================
 
-The model at fast_hot gave a peak DNL after calibration of 1.0 LSB, a ramp
-DNL error of 0.613 LSB and 3 failed calibrations in 100 draws, while typical
-and slow_cold met both rows with margin. The block runs at fast_hot put the
+The model at fast_hot gave a peak DNL after calibration of 1.0 LSB and a
+ramp DNL error of 0.613 LSB, with 3 failed calibrations in 100 draws, in the
+first runs of the model bench (0.687 LSB and 6 failed calibrations in the
+CI run after the change to the testbench's window search), while typical and slow_cold met both rows
+with margin. The block runs at fast_hot put the
 largest hold leak into a plate at 4.7 nA against 0.075 nA at typical, mostly
 through top_ground's clamp. One draw with the leak tables set to zero gave
 0.087 LSB and 9.79 bits, and one with the leak but without mismatch or noise

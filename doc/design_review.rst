@@ -28,11 +28,11 @@ the test or run that covers it, with the state of that test in this project.
      - serious
      - Six unknowns (decisions 1 to 5 and one scale for decisions 6 to 11),
        with the weights held to a sum of 1024 LSB.
-     - Model row dnl_after_cal over 100 draws at every corner (0.20 LSB at
-       typical, 0.17 at slow_cold, 1.0 at fast_hot, where the hold leak
+     - Model row dnl_after_cal over 100 draws at every corner (0.198 LSB
+       at typical, 0.173 at slow_cold, 1.0 at fast_hot, where the hold leak
        sets it). Model case with +0.01 unit on the 8-unit capacitor
-       (make model-cases, 20 draws at typical): 0.145 LSB after calibration,
-       no CAL_FAIL. The case with every count biased by +1 was worked
+       (make model-cases, 20 draws at typical, commit a658c06): 0.149 LSB
+       after calibration against 0.173 LSB without the error, no CAL_FAIL. The case with every count biased by +1 was worked
        through the solve's step formula only (see case DR8 below).
    * - DR2
      - Ramp windows placed open loop from the nominal equation are cut by a
@@ -43,9 +43,10 @@ the test or run that covers it, with the state of that test in this project.
        32m-2, then swept (at most 512 steps); only codes with both edges seen
        count, and H comes from the outer codes.
      - Model cases with the offset forced to -8, -3, +3 and +8 LSB and
-       VBETA at -3% and +3% (make model-cases, 20 draws each at typical): no
-       CAL_FAIL, all 31 windows found in every draw, DNL after calibration
-       0.149 to 0.201 LSB and ramp DNL error 0.207 to 0.304 LSB. The weights
+       VBETA at -3% and +3% (make model-cases, 20 draws each at typical,
+       commit a658c06): no CAL_FAIL, all 31 windows found in every draw, DNL
+       after calibration 0.145 to 0.189 LSB and ramp DNL error 0.199 to
+       0.355 LSB. The weights
        were not compared with the zero-offset run within 1/16 LSB.
    * - DR3
      - Calibration after every reset would make each transistor bench
@@ -61,11 +62,12 @@ the test or run that covers it, with the state of that test in this project.
      - serious
      - Four conversions a ramp step (H = 256), and an ideal ramp at 1024
        counts a code as the reference.
-     - Model row ramp_dnl_error over 100 draws at every corner (0.266 LSB at
-       typical, 0.207 at slow_cold, 0.613 at fast_hot, where the hold leak
-       sets it). The case at 0.6 mV of comparator noise (20 draws at
-       typical) gave 0.79 LSB, twice the limit, so four conversions a step
-       hold the row only for noise up to about 0.3 mV. The measured noise
+     - Model row ramp_dnl_error over 100 draws at every corner (0.226 LSB
+       at typical, 0.237 at slow_cold, 0.687 at fast_hot, where the hold
+       leak sets it). The case at 0.6 mV of comparator noise (20 draws at
+       typical, commit a658c06) gave 0.65 LSB against the 0.4 LSB limit,
+       so four conversions a step hold the row only for noise up to about
+       0.35 mV. The measured noise
        at 0 V common mode is 135 to 296 uV over the corners. Listed as
        ramp_noise_limit in the pending list.
    * - DR5

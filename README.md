@@ -23,7 +23,7 @@ the capacitor weights. No analog element is trimmed. A 1.0 V reference and a
 The figures below come from a clean-clone run of the CI script (`bash
 .ci/run` with an empty HOME, which ends in `signoff run` on
 signoff/core.toml and signoff/virtrim.toml with signoff 1.6c) on 22 December
-2026, on commit @@COMMIT@@. It took @@MINUTES@@ minutes on eight cores. The comparator and
+2026, on commit a658c06. It took 38 minutes on eight cores. The comparator and
 the twenty drivers are drawn, and every converter-level bench simulates them
 extracted from their layout, with capacitance, while the switches,
 top_ground, arrays and ladder stay schematic with estimated wire loads. In the
@@ -33,8 +33,11 @@ d_cosim, and the model rows come from the real-number model with the real
 controller, 100 seeded draws a corner, its parameters taken from block runs
 at the same corner. Worst means the worst
 of the typical, slow_cold and fast_hot corners, or of 30 mismatch samples at
-typical. The verdicts were SIGNOFF PASS for the drawn core and SIGNOFF OPEN
-for the converter, with every failing row in signoff/pending.
+typical. The verdict was SIGNOFF PASS for the drawn core. The converter's
+was SIGNOFF FAIL on that commit, only because the planted fault
+cdac_unit_side_typo aims at dnl_after_cal, which already fails at fast_hot,
+so signoff cannot count its catch. That fault now stands in signoff/pending
+with its reason, and every other failing row was already there.
 
 | Row | Limit | Worst | Where | Source | State |
 |---|---|---|---|---|---|
@@ -47,9 +50,9 @@ for the converter, with every failing row in signoff/pending.
 | sampling_sfdr | at least 68 dB | 88.9 dB | fast_hot | extracted comparator and drivers as loads | met |
 | analog_power | at most 5 uW | 0.67 uW | typical | extracted | met |
 | dnl_after_cal | at most 0.5 LSB | 1.0 LSB | fast_hot | model, 100 draws | missed at fast_hot, pending; 0.20 at typical, 0.17 at slow_cold |
-| ramp_dnl_error | at most 0.4 LSB | 0.61 LSB | fast_hot | model, 100 draws | missed at fast_hot, pending; 0.27 at typical, 0.21 at slow_cold |
-| enob_after_cal (stretch) | at least 9.3 bits | 9.12 bits | fast_hot | model, 100 draws | missed at fast_hot; 9.82 at typical, 9.87 at slow_cold |
-| model_agreement | at most 1 LSB | @@DIFF@@ LSB | every corner | model and extracted | met |
+| ramp_dnl_error | at most 0.4 LSB | 0.69 LSB | fast_hot | model, 100 draws | missed at fast_hot, pending; 0.23 at typical, 0.24 at slow_cold |
+| enob_after_cal (stretch) | at least 9.3 bits | 9.10 bits | fast_hot | model, 100 draws | missed at fast_hot; 9.83 at typical, 9.87 at slow_cold |
+| model_agreement | at most 1 LSB | 1 LSB | every corner | model and extracted | met, at the limit |
 | logic_bench | 0 failures | 0 | | model and RTL | met |
 | logic_unknowns | 0 outputs | 0 | | RTL in Icarus | met |
 | flow_setup | at least 0 ns | 104.4 ns | slow and fast | routed controller | met |
