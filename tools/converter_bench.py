@@ -20,29 +20,14 @@ PARTS = [
     ("converter_ramp", 1, len(FINE)),
 ]
 
-INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 VALUE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.IGNORECASE)
 FAILURE = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|failed to load|"
                      r"cannot open shared library", re.IGNORECASE)
 
 
-def expand(path):
-    """Lines of a project file, with its $ROOT includes written in place, as
-    ngspice does not expand $ROOT inside a model's file name."""
-    lines = []
-    with open(path) as handle:
-        for line in handle:
-            match = INCLUDE.match(line)
-            if match:
-                lines += expand(os.path.join(ROOT, match.group(1)))
-            else:
-                lines.append(line.replace("$ROOT", ROOT))
-    return lines
-
-
 def compose(deck, header, netlist):
     """The part's deck behind the corner's header and cells, title line dropped."""
-    body = "".join(expand(deck)[1:])
+    body = "".join(model_bench.expand(deck)[1:])
     return f"* {os.path.basename(deck)}\n.include {header}\n.include {netlist}\n{body}"
 
 
