@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# gen_cdac.py    Writes the cdac netlist of 513 unit capacitors
+# gen_cdac.py    Writes the cdac netlist, one capacitor a group
 # ------------------------------------------------------------------------------
-"""Write analog/cdac.spice: one cap_cmim instance a unit, no m=, so that every
-unit gets its own mismatch draw."""
+"""Write analog/cdac.spice: each group of units as one cap_cmim strip."""
 
+import math
 import sys
 
 UNIT_SIDE = "2.5u"
@@ -12,7 +12,16 @@ GROUPS = [("b9", 256), ("b8", 128), ("b7", 64), ("b6", 32), ("b5", 16),
           ("b4", 8), ("b3", 4), ("b2", 2), ("b1", 1), ("b0", 1)]
 
 
+def strip(count, side):
+    """Width and length in um of a strip with the area and perimeter of count
+    square units of the given side: w*l = n*s^2 and w + l = 2*n*s."""
+    half_sum = count * side
+    width = half_sum - math.sqrt(half_sum * half_sum - count * side * side)
+    return width, count * side * side / width
+
+
 def netlist():
+    side = float(UNIT_SIDE.rstrip("u"))
     lines = [
         "* " + "-" * 78,
         "* cdac.spice    One side of the 513-unit capacitor array",
@@ -21,18 +30,19 @@ def netlist():
         "",
         ".subckt cdac top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vr",
         "",
-        "* Every unit is 2.5 x 2.5 um, about 9.8 fF. Its matching (sigma 0.4%)",
+        f"* The unit is {UNIT_SIDE[:-1]} x {UNIT_SIDE[:-1]} um, about 9.8 fF. Its matching (sigma 0.4%)",
         "* sets the DNL left after calibration, and 5.0 pF a side keeps kT/C",
         "* noise near 44 uV.",
+        "",
+        "* Each group is simulated as one strip with the area and perimeter of its",
+        "* units, so its capacitance is theirs, and the kit's mismatch spread of",
+        "* 1%/sqrt(area in um2) on one device equals that of the sum of the units.",
+        "",
     ]
-    for node, count in GROUPS:
-        lines.append("")
-        lines.append(f"* {node}, {count} unit{'s' if count > 1 else ''}")
-        for index in range(count):
-            lines.append(f"XC{node}_{index} top {node} cap_cmim w={UNIT_SIDE} l={UNIT_SIDE}")
-    lines.append("")
-    lines.append("* dummy unit, held at VR")
-    lines.append(f"XCdummy top vr cap_cmim w={UNIT_SIDE} l={UNIT_SIDE}")
+    for node, count in GROUPS + [("vr", 1)]:
+        width, length = strip(count, side)
+        name = "XCdummy" if node == "vr" else f"XC{node}"
+        lines.append(f"{name:<7} top {node:<2} cap_cmim w={width:.6f}u l={length:.6f}u")
     lines.append(".ends cdac")
     return "\n".join(lines) + "\n"
 

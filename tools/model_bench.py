@@ -61,7 +61,9 @@ def expand(path):
 
 
 def unit_size(netlist):
-    """Width and length of the cdac's unit capacitor, which must be one size."""
+    """Width and length of the cdac's unit capacitor. The one-unit groups and
+    the dummy are the square devices, which must be one size; the larger
+    groups are strips."""
     sizes = set()
     inside = False
     with open(netlist) as handle:
@@ -73,7 +75,7 @@ def unit_size(netlist):
                 break
             elif inside:
                 match = UNIT_CAP.match(line.strip())
-                if match:
+                if match and match.group(1) == match.group(2):
                     sizes.add(match.groups())
     if len(sizes) != 1:
         raise BenchError(f"{netlist}: expected one unit size in cdac, found {sorted(sizes)}")
@@ -250,10 +252,10 @@ foreach tag 50 25 0
     alter vhalfp dc = $&half
     alter vhalfn dc = $&half
     set middle = "$&middle"
-    tran 0.1n 0.15u 0 0.1n
+    tran 0.1n 0.075u 0 0.1n
     let split = 1e9
     let difference = v(xdut.out_p) - v(xdut.out_n)
-    meas tran split find difference at=0.14u > /dev/null
+    meas tran split find difference at=0.07u > /dev/null
     if split > 1e8
       echo decision not read at tag $tag
       quit 1
