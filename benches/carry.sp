@@ -35,8 +35,7 @@ Rinn vinn_src vinn 1k
 
 .control
 set num_threads=1
-option method=trap reltol=1e-3 trtol=1
-tran 10n 47u
+tran 10n 47u 0 50n
 linearize v(code_valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 wrdata codes.txt v(code_valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc

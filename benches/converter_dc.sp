@@ -43,8 +43,7 @@ Rinn vinn_src vinn 1k
 
 .control
 set num_threads=1
-option method=trap reltol=1e-3 trtol=1
-tran 10n 86u
+tran 10n 86u 0 50n
 
 * frames counted from the release of RST_N, so dead frames after reset count
 let frame_s = 14 * 714.2857e-9

@@ -70,8 +70,7 @@ Rq0 test_q0 0 50
 
 .control
 set num_threads=1
-option method=trap reltol=1e-3 trtol=1
-tran 10n 96u
+tran 10n 96u 0 50n
 
 * top plates after start-up, and in the first test frame
 let frame_s = 14 * 714.2857e-9

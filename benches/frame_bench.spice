@@ -7,10 +7,8 @@
 
 .model virtrim_logic d_cosim simulation="$ROOT/build/cosim/virtrim_cosim.so" delay=100p
 
-* Runs with Gear integration stopped on NaN at comparator clock edges, with
-* a time step too small. The decks that include this file integrate with the
-* trapezoidal method, and 1 TOhm to ground on every node gives nodes that
-* float for a moment a DC path. It adds 0.5 pA on a top plate at 0.5 V.
+* 1 TOhm to ground on every node gives nodes that float for a moment a DC
+* path. It adds 0.5 pA on a top plate at 0.5 V.
 .option rshunt=1e12
 
 * ------------------------------------------------------------------------------
@@ -32,14 +30,34 @@
 .param vcm       = {vref/2}
 .param lsb       = {2*vref/1024}
 
-* step windows at every rising clock edge
-* The including decks run with reltol 1e-3 and trtol 1, about a third faster
-* than reltol 1e-4. With these the step check (make step-check) puts the trip
-* point within 16 uV of a 25 ps reference under both a 10 ns and a 2.5 ns
-* limit. The default trtol of 7 left it 55 uV off.
-.param window_start  = {period/2-5n}
-.param window_step   = 1n
-.param window_period = {period}
+* ------------------------------------------------------------------------------
+* Integration and step control
+* ------------------------------------------------------------------------------
+
+* Gear integration stopped on NaN at comparator clock edges, with a time step
+* too small, so these benches integrate with the trapezoidal method. reltol
+* 1e-3 with trtol 1 is a third faster than reltol 1e-4, and the default trtol
+* of 7 moved the comparator's trip point by 55 uV. The decks run tran with a
+* 50 ns step limit.
+.option method=trap reltol=1e-3 trtol=1
+
+* Step windows at the rising edges of P2 to P13, where the plates are held and
+* the comparator decides. Idle edges in P0, P1 and before the first frame get
+* none. Under the 50 ns limit the step check (make step-check) puts the trip
+* point within 25 uV of a 25 ps reference.
+.param window_step = 2n
+Xwindow2  step_window start={t0+2*period-5n}  repeat={frame}
+Xwindow3  step_window start={t0+3*period-5n}  repeat={frame}
+Xwindow4  step_window start={t0+4*period-5n}  repeat={frame}
+Xwindow5  step_window start={t0+5*period-5n}  repeat={frame}
+Xwindow6  step_window start={t0+6*period-5n}  repeat={frame}
+Xwindow7  step_window start={t0+7*period-5n}  repeat={frame}
+Xwindow8  step_window start={t0+8*period-5n}  repeat={frame}
+Xwindow9  step_window start={t0+9*period-5n}  repeat={frame}
+Xwindow10 step_window start={t0+10*period-5n} repeat={frame}
+Xwindow11 step_window start={t0+11*period-5n} repeat={frame}
+Xwindow12 step_window start={t0+12*period-5n} repeat={frame}
+Xwindow13 step_window start={t0+13*period-5n} repeat={frame}
 .include $ROOT/benches/step_windows.spice
 
 * ------------------------------------------------------------------------------
@@ -48,6 +66,7 @@
 
 Vdda  vdda   0 PWL(0 0 1u {vdd})  td={vdd_delay}
 Vddd  vddd   0 PWL(0 0 1u {vdd})  td={vdd_delay}
+Vload vload  0 PWL(0 0 1u {vdd})  td={vdd_delay}
 Vref  vr_src 0 PWL(0 0 1u {vref}) td={vr_delay}
 Rref  vr_src vr 10
 
@@ -72,20 +91,21 @@ XTOP vinp vinn vr clk rst_n cal_en cal_start test_en
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + code_valid cal_done cal_fail vdda vddd 0 virtrim
 
-* next logic stage
-XL9 l9 code9      vddd 0 sg13g2_buf_1
-XL8 l8 code8      vddd 0 sg13g2_buf_1
-XL7 l7 code7      vddd 0 sg13g2_buf_1
-XL6 l6 code6      vddd 0 sg13g2_buf_1
-XL5 l5 code5      vddd 0 sg13g2_buf_1
-XL4 l4 code4      vddd 0 sg13g2_buf_1
-XL3 l3 code3      vddd 0 sg13g2_buf_1
-XL2 l2 code2      vddd 0 sg13g2_buf_1
-XL1 l1 code1      vddd 0 sg13g2_buf_1
-XL0 l0 code0      vddd 0 sg13g2_buf_1
-XLV lv code_valid vddd 0 sg13g2_buf_1
-XLD ld cal_done   vddd 0 sg13g2_buf_1
-XLF lf cal_fail   vddd 0 sg13g2_buf_1
+* next logic stage, on its own supply so that VDDD feeds only the interface
+* cells of the top level
+XL9 l9 code9      vload 0 sg13g2_buf_1
+XL8 l8 code8      vload 0 sg13g2_buf_1
+XL7 l7 code7      vload 0 sg13g2_buf_1
+XL6 l6 code6      vload 0 sg13g2_buf_1
+XL5 l5 code5      vload 0 sg13g2_buf_1
+XL4 l4 code4      vload 0 sg13g2_buf_1
+XL3 l3 code3      vload 0 sg13g2_buf_1
+XL2 l2 code2      vload 0 sg13g2_buf_1
+XL1 l1 code1      vload 0 sg13g2_buf_1
+XL0 l0 code0      vload 0 sg13g2_buf_1
+XLV lv code_valid vload 0 sg13g2_buf_1
+XLD ld cal_done   vload 0 sg13g2_buf_1
+XLF lf cal_fail   vload 0 sg13g2_buf_1
 
 .save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
 .save v(code1) v(code0) v(code_valid) v(xtop.topp) v(xtop.topn) v(xtop.sample_a) v(rst_n)

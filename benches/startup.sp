@@ -33,8 +33,7 @@ Rinn vinn_src vinn 1k
 
 .control
 set num_threads=1
-option method=trap reltol=1e-3 trtol=1
-tran 10n 37u
+tran 10n 37u 0 50n
 
 * reference current while only one of VR and VDDA is up
 meas tran i_early avg i(vref) from=2u to=9u
