@@ -5,7 +5,8 @@ Virtrim comparator offset at three input common modes
 
 * Each common mode gets a binary search over the differential input, one
 * decision a transient from a reset state, so the found offset carries no
-* memory of earlier decisions. Ten steps over +-16 mV resolve 31 uV.
+* memory of earlier decisions. Ten steps over +-16 mV resolve 31 uV. The
+* decision is read 50 ns after the clock edge.
 
 .option method=gear reltol=1e-4
 
@@ -28,10 +29,10 @@ foreach tag 50 25 0
     alter vhalfp dc = $&half
     alter vhalfn dc = $&half
     set middle = "$&middle"
-    tran 0.1n 0.2u 0 0.1n
+    tran 0.1n 0.075u 0 0.1n
     let split = 1e9
     let difference = v(xdut.out_p) - v(xdut.out_n)
-    meas tran split find difference at=0.19u > /dev/null
+    meas tran split find difference at=0.07u > /dev/null
     if split > 1e8
       echo decision not read at tag $tag
       quit 1
