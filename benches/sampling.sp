@@ -7,6 +7,8 @@ Virtrim sampling: full-scale sine sampled on both arrays
 
 .include $ROOT/benches/sampling_fixture.spice
 
+.csparam frames = {frames}
+
 .save v(vdda) v(inp) v(inn) v(topp) v(topn) v(sample)
 
 .control
@@ -16,11 +18,12 @@ set num_threads=1
 * Sampled sine
 * ------------------------------------------------------------------------------
 
-* The held difference is read 0.57 us after SAMPLE has fallen in frames 1
-* to 128. The 10 us step puts linearize on exactly those instants. The held
+* The held difference is read 0.57 us after SAMPLE has fallen in frames 1 to
+* frames. The 10 us step puts linearize on exactly those instants. The held
 * plates need no step limit finer than 1 us, and the switch edges set their
 * own, much shorter steps.
-tran 10u 1282.5u 12.5u 1u uic
+let stop = 12.5u + (frames - 1)*10u
+tran 10u $&stop 12.5u 1u uic
 let held = v(topp) - v(topn)
 linearize held
 wrdata samples.txt held

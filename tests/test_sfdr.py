@@ -2,6 +2,7 @@
 # test_sfdr.py    Tests of the sampled-sine SFDR measurement
 # ------------------------------------------------------------------------------
 
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -48,6 +49,31 @@ def test_record_from_signoff_dir(tmp_path):
     result = run(env=env)
     assert result.returncode == 0
     assert abs(figures(result.stdout)["sfdr_db"] - 60.0) < 0.01
+
+
+def write_tone(path, count, tone_bin, spur_bin, spur_db):
+    spur = 10 ** (-spur_db / 20)
+    path.write_text("".join(
+        f" {n * 1e-5:.8e}  {math.sin(2 * math.pi * tone_bin * n / count) + spur * math.cos(2 * math.pi * spur_bin * n / count):.12e} \n"
+        for n in range(count)))
+
+
+def test_record_length_from_row_parameters(tmp_path):
+    path = tmp_path / "samples.txt"
+    write_tone(path, 32, 15, 5, 60.0)
+    env = {"SIGNOFF_FRAMES": "32", "PATH": "/usr/bin:/bin"}
+    values = figures(run(path, env=env).stdout)
+    assert abs(values["sfdr_db"] - 60.0) < 0.01
+    assert values["fundamental_bin"] == 15
+    assert values["worst_spur_bin"] == 5
+
+
+def test_record_length_must_match_row_parameters(tmp_path):
+    env = {"SIGNOFF_FRAMES": "32", "PATH": "/usr/bin:/bin"}
+    assert_refused(run(CASES / "sfdr_spur_high_bin.txt", env=env))
+    path = tmp_path / "samples.txt"
+    write_tone(path, 32, 15, 5, 60.0)
+    assert_refused(run(path))
 
 
 # bad records

@@ -6,8 +6,8 @@
 wrdata (time and value a line) and print the spurious-free dynamic range.
 
 The record must hold exactly 128 coherent samples, or the count given with
---samples. Any missing, short or unreadable record exits non-zero without
-printing a figure."""
+--samples or, from a row's parameters, in SIGNOFF_FRAMES. Any missing, short
+or unreadable record exits non-zero without printing a figure."""
 
 import cmath
 import math
@@ -59,7 +59,7 @@ def sfdr(values):
 
 
 def main(argv):
-    samples = SAMPLES
+    samples = int(float(os.environ.get("SIGNOFF_FRAMES", SAMPLES)))
     if len(argv) > 2 and argv[1] == "--samples":
         samples = int(argv[2])
         argv = argv[:1] + argv[3:]
