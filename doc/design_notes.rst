@@ -533,3 +533,84 @@ raised the peak DNL at typical to 1.01 LSB and the ramp DNL error to 0.62
 LSB. The model testbench's window search had to span the whole input range
 for that fault, because the smaller units raise the gain by about a fifth
 and moved the codes beyond the first 16 LSB search.
+
+21 CI took too long for a two-core machine
+==========================================
+
+A clean-clone CI run used 229 to 250 CPU-minutes, which a two-core machine
+would need about two hours for. An offset_gain run (one nominal frame bench,
+two conversions after start-up) was profiled with ngspice's rusage at
+typical. 88% of its 124 s went into loading the matrix, that is, into the
+PSP evaluations of about 580 transistors, and the 10,435 time points
+clustered in the 1 ns step windows. Those windows sat at every rising clock
+edge, 38 of them, although only the 22 edges of P2 to P13 hold a plate or a
+decision, and the 10 ns step limit set one point every 10 ns through the
+idle parts of each period. The frame benches now place their windows at P2
+to P13 only, space the window corners 2 ns apart over the same 30 ns, and
+run tran with a 50 ns limit. The 1,026 cap_cmim subcircuits of the two
+arrays became 22 strips, one a group, each with the area and perimeter of
+its units. The kit's mismatch model (capacitors_mod_mismatch.lib) scales
+each device by 1 + (g - 1)/sqrt(area in um2) with g of sigma 0.01, so one
+strip has the spread of the sum of its units. The comparator offset bench
+reads its decision at 70 ns instead of 190 ns, 50 ns after the clock edge.
+
+The following table gives the offset_gain run at typical, each figure from
+ngspice's rusage on this machine with three other runs beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Time points
+     - Iterations
+     - CPU time
+   * - 1 ns windows at every edge, 10 ns limit (before)
+     - 10,435
+     - 35,101
+     - 124 s
+   * - the same with the strips
+     - 10,505
+     - 35,307
+     - 117 s
+   * - 1 ns windows at P2 to P13, 50 ns limit, strips
+     - 7,160
+     - 27,939
+     - 90 s
+   * - 2 ns windows at P2 to P13, 50 ns limit, strips (chosen)
+     - 5,618
+     - 24,797
+     - 79 s
+
+The step check (make step-check) gave the following trip points against a
+25 ps step limit, at 0, 0.25 and 0.5 V common mode: 473, 418 and 363 uV for
+the reference, 520, 441 and 379 uV with the chosen windows, and 504, 434 and
+387 uV with 1 ns windows. The chosen step control is therefore within 47 uV
+(0.024 LSB) of the reference. Coarser windows were worse: 2.5, 3 and 5 ns
+spacing over the same 30 ns put the trip point at 0.25 V common mode at 254,
+535 and 168 uV, and no window with the 50 ns limit at 215, -316 and -1168 uV.
+Windows at the last two decisions only cut the time points to 4,609 but left
+the iterations at 24,893, because the decisions then took more Newton
+iterations a step. trtol 3 and 7 gave the same time points as trtol 1, since
+breakpoints and the step limit set the step in these decks, and trtol stays
+at 1 for the trip point. Other Verilator options for the model (no threads,
+-O3 throughout, fast X assignment) changed its run time by less than the
+scatter of a loaded machine.
+
+30 mismatch samples of offset_gain at typical gave the same worst figures
+with the units and with the strips: an offset of 2.5 LSB and a gain error of
+1.228%. The offset had a mean of -0.12 and a deviation of 0.95 LSB with the
+units, against -0.20 and 0.87 LSB with the strips. The gain error took one
+of two codes in every sample, 1.116% in 23 samples with the units and in 16
+with the strips, 1.228% in the rest, which a Fisher test does not tell
+apart at 5%. The old units gave the same worst samples (28 and 2) under the
+new windows as in the last CI run. The offset bench's four samples at
+typical gave the same offsets, to the last step of its search, with the
+decision read at 70 and at 190 ns.
+
+The DC level at the centre of code 320 converts to 317 with the strips and
+to 318 with the units at typical. In a one-frame run of that level the
+plate difference at the ninth decision was 553 uV with the strips and
+584 uV with the units, and already 25 uV apart at the first decision, and
+the comparator decided the first low and the second high. The level therefore
+sits within the frame benches' numerical error of a transition, and
+dc_levels_inl at typical moves between 0.43 and 0.86 LSB with it.
