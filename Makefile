@@ -118,7 +118,7 @@ $(MODEL_DIR)/Vmodel_tb: $(MODEL_SOURCES)
 # The table is, and a case without figures fails the target.
 MODEL_CONFIG ?= signoff/virtrim.toml
 
-model-cases: model
+model-cases: model layout
 	rm -f build/model_cases.txt
 	-MODEL_CASES=$(ROOT)/build/model_cases.txt signoff sim $(MODEL_CONFIG) model \
 	  --corner typical --out build/model_cases
@@ -134,7 +134,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 unit:
 	python3 -m pytest -q tests
 
-converter: cosim
+converter: cosim layout
 	signoff sim signoff/virtrim.toml converter --corner typical
 
 signoff: cosim layout model
