@@ -4,16 +4,19 @@ Comparator input-referred noise
 * ------------------------------------------------------------------------------
 
 * The preamplifier integrates the pair current on di_p and di_n until the latch
-* trips, which weights the pair noise by a boxcar of length T_int. A transient
-* at each common mode gives T_int, from clk rising to the first latch output
-* falling through 0.9 VDDA, and the di level at that moment. .noise then runs
-* with clk high, the tail switch on and di held at half that level. The
-* input-referred density is weighted by sinc^2(pi f T_int) and integrated from
-* 1 kHz, which equals the density times 1/(2 T_int) for white noise and also
-* counts flicker noise. The figure is the worse of 0 V and 0.5 V common mode.
+* starts to regenerate, which weights the pair noise by a boxcar of length
+* T_int. A transient at each common mode gives T_int, from clk rising to the
+* latch's onset, and the di level at that moment. .noise then runs with clk
+* high, the tail switch on and di held at half that level. The input-referred
+* density is weighted by sinc^2(pi f T_int) and integrated from 1 kHz, which
+* equals the density times 1/(2 T_int) for white noise and also counts flicker
+* noise. The figure is the worse of 0 V and 0.5 V common mode.
 
-* T_int ends as the latch starts to move rather than at its midpoint, because
-* the difference on di_p and di_n stops counting once the latch regenerates.
+* T_int ends at the latch's onset, taken where the first latch output has
+* fallen 2% below VDDA as the foot devices begin to pull it down. A later
+* point such as 0.9 VDDA adds the time taken to discharge the out nodes, which
+* wiring on out_p and out_n stretches. The input still counts with falling
+* weight for a few nanoseconds after the onset, so the figure errs high.
 
 .option method=gear reltol=1e-4
 
@@ -72,25 +75,25 @@ foreach tag 0 05
   tran 0.1n 3.07u
   let vdd_level = -1
   let t_clock = -1
-  let t_trip = -1
-  let v_trip = -1
+  let t_onset = -1
+  let v_onset = -1
   meas tran vdd_level find v(vdda) at=2.5u > /dev/null
   let half = vdd_level/2
-  let trip_level = 0.9*vdd_level
+  let onset_level = 0.98*vdd_level
   let out_low = (v(xdut.out_p) + v(xdut.out_n) - abs(v(xdut.out_p) - v(xdut.out_n)))/2
   meas tran t_clock when v(clk)=$&half rise=2 > /dev/null
-  meas tran t_trip when out_low=$&trip_level fall=1 from=2.7u > /dev/null
-  let t_int = t_trip - t_clock
-  meas tran v_trip find v(xdut.di_n) at=$&t_trip > /dev/null
+  meas tran t_onset when out_low=$&onset_level fall=1 from=2.7u > /dev/null
+  let t_int = t_onset - t_clock
+  meas tran v_onset find v(xdut.di_n) at=$&t_onset > /dev/null
   let ok = 0
-  let ok = vdd_level gt 1 and t_clock gt 2.7u and t_int gt 0 and t_int lt 357n and v_trip gt 0.05
+  let ok = vdd_level gt 1 and t_clock gt 2.7u and t_int gt 0 and t_int lt 357n and v_onset gt 0.05
   if ok = 0
     echo integration time not measured at tag $tag
     quit 1
   end
   let t_int_ns = t_int*1e9
   echo integration_ns_cm$tag = $&t_int_ns
-  let v_hold = v_trip/2
+  let v_hold = v_onset/2
   set t_int = $&t_int
 
   * operating point: the pair must carry current

@@ -303,8 +303,11 @@ of the di and out tracks, which brought that coupling under 1 fF. Before the
 shields, di_p carried 12.9 fF of wiring against 9.9 fF on di_n, mostly to the
 tail. Flipping the halves of the input pair and mirroring the tracks brought
 the two sides within 0.07 fF on di and 0.12 fF on out. The wiring lengthens
-the integration time from 7.7 to 10.3 ns at typical, so the extracted
-comparator is quieter than its schematic (203 against 233 uV).
+the integration time from 7.0 to 8.8 ns at typical, so the extracted
+comparator is quieter than its schematic (218 against 243 uV). Of the 25 uV,
+9 uV come from the wiring on out_p and out_n, which slows the first fall of
+the out nodes, and 16 uV from the rest, mostly the 15 fF of wiring on each di
+node. The corners and the way the split was found are given in note 21.
 
 13 Comparator decisions moved with the time step
 ================================================
@@ -533,3 +536,50 @@ raised the peak DNL at typical to 1.01 LSB and the ramp DNL error to 0.62
 LSB. The model testbench's window search had to span the whole input range
 for that fault, because the smaller units raise the gain by about a fifth
 and moved the codes beyond the first 16 LSB search.
+
+21 The noise bench's integration time grew with out-node wiring
+===============================================================
+
+The noise bench ended the integration time where the first latch output fell
+through 0.9 VDDA. That point includes the time the foot devices take to pull
+the out nodes down by a tenth of the supply, which grows with the wiring on
+out_p and out_n. With the 34 wiring capacitors on out_p and out_n taken out
+of the extracted netlist, the typical figure rose from 203 to 216 uV, which
+is 13 of the 30 uV between schematic and extracted. The integration now ends
+at the latch's onset, where the first output has fallen 2% below VDDA. The
+comparator_noise bench of the drawn core's configuration gave the following
+figures at 0 V common mode, which is the worse of the two at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic
+     - Extracted
+     - Extracted, no out-node wiring
+   * - typical
+     - 242.8 uV, 7.04 ns
+     - 218.0 uV, 8.82 ns
+     - 227.0 uV, 8.09 ns
+   * - slow_cold
+     - 153.8 uV, 14.53 ns
+     - 140.0 uV, 17.67 ns
+     - 143.8 uV, 16.74 ns
+   * - fast_hot
+     - 396.3 uV, 2.84 ns
+     - 345.1 uV, 3.85 ns
+     - 387.6 uV, 2.99 ns
+
+The out-node wiring still delays the onset, most at fast_hot (42 of the
+51 uV), where the integration is shortest and the time to pull the heavier
+out nodes 2% down is the largest part of it.
+
+The weight that a decision really puts on its input was also measured at
+typical, with a 5 mV input pulse of 1 ns placed at each nanosecond after clk
+rises and the balancing static input found by bisection. The previous
+decision was held at 1, because the extracted comparator's trip point moved
+with it. The weights sum to one within 0.3%, and their white-noise equivalent
+length is 7.8 ns for the schematic, 11.3 ns extracted and 8.9 ns extracted
+without the out-node wiring. The input therefore keeps counting after the
+onset, and more so with the out-node wiring, so the figures above err high,
+by about 5% for the schematic and 13% extracted at typical.
