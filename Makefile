@@ -134,7 +134,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 unit:
 	python3 -m pytest -q tests
 
-converter: cosim layout
+converter: cosim layout model
 	signoff sim signoff/virtrim.toml converter --corner typical
 
 signoff: cosim layout model
