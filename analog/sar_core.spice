@@ -14,8 +14,8 @@ XSWP  vinp topp sample vdda vss bootstrap_switch
 XSWN  vinn topn sample vdda vss bootstrap_switch
 
 * test-mode top-plate ground
-XTGP  topp topgnd vss top_ground
-XTGN  topn topgnd vss top_ground
+XTGP  topp topgnd sample vr vdda vss top_ground
+XTGN  topn topgnd sample vr vdda vss top_ground
 
 * capacitor arrays
 XCP   topp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vr cdac

@@ -209,8 +209,8 @@ Xhin0 hin0 hin0_in vdda 0 sg13g2_buf_1
 * plate other than the arrays and the comparator's gates.
 Xswitch_p     inp   leakp sample vdda 0 bootstrap_switch
 Xswitch_n     inn   leakn sample vdda 0 bootstrap_switch
-Xground_p     leakp gnd_en 0 top_ground
-Xground_n     leakn gnd_en 0 top_ground
+Xground_p     leakp gnd_en sample vr vdda 0 top_ground
+Xground_n     leakn gnd_en sample vr vdda 0 top_ground
 Vmeter_p      leakp topp 0
 Vmeter_n      leakn topn 0
 

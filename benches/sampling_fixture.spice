@@ -148,8 +148,8 @@ Xclock_buffer  clk low_in vdda 0 sg13g2_buf_1
 
 Xswitch_p     inp  topp sample vdda 0 bootstrap_switch
 Xswitch_n     inn  topn sample vdda 0 bootstrap_switch
-Xground_p     topp gnd_en 0 top_ground
-Xground_n     topn gnd_en 0 top_ground
+Xground_p     topp gnd_en sample vr vdda 0 top_ground
+Xground_n     topn gnd_en sample vr vdda 0 top_ground
 Xcomparator   topp topn clk dec decb vdda 0 comparator
 Xdec_load     dec_out  dec  vdda 0 sg13g2_buf_1
 Xdecb_load    decb_out decb vdda 0 sg13g2_buf_1

@@ -16,6 +16,11 @@ Virtrim switch stress: 10% beyond full scale and test-mode entry
 .save v(xswitch_n.hold) v(xswitch_n.late) v(xswitch_n.hold_late) v(xswitch_n.nor_mid) v(xswitch_n.start)
 .save v(xswitch_n.switch_mid) v(xswitch_n.gate) v(xswitch_n.boot_top) v(xswitch_n.boot_bottom) v(xswitch_n.top_gate)
 .save v(xswitch_n.pullup_mid) v(xswitch_n.stack_upper) v(xswitch_n.stack_lower) v(xswitch_n.lift)
+.save v(vr)
+.save v(xground_p.test_b) v(xground_p.slow_mid) v(xground_p.late_b) v(xground_p.ground_late) v(xground_p.held_mid) v(xground_p.held) v(xground_p.held_b) v(xground_p.held_late) v(xground_p.late_fall) v(xground_p.enable)
+.save v(xground_p.guard_gate) v(xground_p.kick_mid) v(xground_p.kick) v(xground_p.level) v(xground_p.restore) v(xground_p.partner) v(xground_p.pullup) v(xground_p.clamp_gate)
+.save v(xground_n.test_b) v(xground_n.slow_mid) v(xground_n.late_b) v(xground_n.ground_late) v(xground_n.held_mid) v(xground_n.held) v(xground_n.held_b) v(xground_n.held_late) v(xground_n.late_fall) v(xground_n.enable)
+.save v(xground_n.guard_gate) v(xground_n.kick_mid) v(xground_n.kick) v(xground_n.level) v(xground_n.restore) v(xground_n.partner) v(xground_n.pullup) v(xground_n.clamp_gate)
 
 .control
 set num_threads=1
@@ -34,16 +39,22 @@ let zero = 0*v(vdda)
 let moving = time gt 80e-6
 
 * gate, drain and source of every device, in the order of the netlists
-set gates   = ( sample sample hold hold late late late hold hold late gate gate lift vdda late vss gate hold_late hold gate top_gate sample vss start gate boot_top vdda hold gnd_en )
-set drains  = ( hold hold late late hold_late hold_late nor_mid start start start switch_mid out switch_mid hold_late lift lift boot_bottom boot_bottom boot_bottom boot_top gate pullup_mid top_gate top_gate top_gate gate stack_upper stack_lower top )
-set sources = ( vdda vss vdda vss vdda vss vdda nor_mid vss vss in switch_mid switch_mid lift vss vss in vss vss vdda boot_top vdda pullup_mid vss boot_bottom stack_upper stack_lower vss vss )
-set devices = ( hold_p hold_n late_p late_n delay_p delay_n nor_p1 nor_p2 nor_n1 nor_n2 switch_in switch_out dummy lift lift_off lift_leak input bottom bottom_early charge top pullup_a pullup_b start follow stack_a stack_b stack_c clamp )
+set gates   = ( sample sample hold hold late late late hold hold late gate gate lift vdda late vss gate hold_late hold gate top_gate sample vss start gate boot_top vdda hold )
+set drains  = ( hold hold late late hold_late hold_late nor_mid start start start switch_mid out switch_mid hold_late lift lift boot_bottom boot_bottom boot_bottom boot_top gate pullup_mid top_gate top_gate top_gate gate stack_upper stack_lower )
+set sources = ( vdda vss vdda vss vdda vss vdda nor_mid vss vss in switch_mid switch_mid lift vss vss in vss vss vdda boot_top vdda pullup_mid vss boot_bottom stack_upper stack_lower vss )
+set devices = ( hold_p hold_n late_p late_n delay_p delay_n nor_p1 nor_p2 nor_n1 nor_n2 switch_in switch_out dummy lift lift_off lift_leak input bottom bottom_early charge top pullup_a pullup_b start follow stack_a stack_b stack_c )
+* top_ground, in the order of its netlist
+set gates   = ( $gates gnd_en gnd_en gnd_en vss gnd_en late_b late_b sample ground_late sample ground_late held held held_b held_b vdda gnd_en gnd_en vdda vdda held_late guard_gate held_b restore partner restore test_b enable test_b enable clamp_gate )
+set drains  = ( $drains test_b test_b slow_mid late_b late_b ground_late ground_late held_mid held held held held_b held_b held_late held_late late_fall enable enable guard_gate guard_gate kick_mid kick kick level restore partner pullup clamp_gate pullup clamp_gate top )
+set sources = ( $sources vdda vss vdda slow_mid vss vdda vss vdda held_mid vss vss vdda vss vdda late_fall vss vr vss vr vss vdda kick_mid vr vss vss vss vdda pullup vss level vss )
+set devices = ( $devices test_p test_n slow_p slow_r slow_n late_p late_n held_p1 held_p2 held_n1 held_n2 held_bp held_bn held_lp held_ln held_lr enable_p enable_n guard_p guard_n kick_up kick_guard kick_down level restore partner up up_c up_off down clamp )
 set worst_device = none
 set worst_moving_device = none
 
 foreach side p n
   let node_vdda   = v(vdda)
   let node_vss    = zero
+  let node_vr     = v(vr)
   let node_sample = v(sample)
   let node_gnd_en = v(gnd_en)
   let node_in     = v(in{$side})
@@ -51,6 +62,9 @@ foreach side p n
   let node_top    = v(top{$side})
   foreach inner hold late hold_late nor_mid start switch_mid lift gate boot_top boot_bottom top_gate pullup_mid stack_upper stack_lower
     let node_{$inner} = v(xswitch_{$side}.{$inner})
+  end
+  foreach inner test_b slow_mid late_b ground_late held_mid held held_b held_late late_fall enable guard_gate kick_mid kick level restore partner pullup clamp_gate
+    let node_{$inner} = v(xground_{$side}.{$inner})
   end
   let index = 0
   foreach gate $gates

@@ -26,6 +26,10 @@ UNITS = 400
 PLATE_LEVELS = [round(-0.3 + 0.05 * step, 2) for step in range(29)]
 INPUT_LEVELS = [0.0, 0.25, 0.5, 0.75, 1.0]
 BIAS_LEVELS = [0.5, 0.25, 0.0]
+TRACK_START = 20e-9
+HOLD_START = TRACK_START + 2 * 714.2857e-9
+LEAK_FROM = 0.2e-6
+LEAK_TO = 12 * 714.2857e-9
 AC_HZ = 10e6
 OFFSET_RANGE_V = 4e-3
 OFFSET_STEPS = 6
@@ -135,7 +139,7 @@ Rin      in_src   in       1k
 Rsample  sample   0        50
 Xswitch  in top sample vdda 0 bootstrap_switch
 Rground  gnd_en   0        50
-Xground  top gnd_en 0 top_ground
+Xground  top gnd_en sample vr vdda 0 top_ground
 Vother   other_src 0       dc 0.25
 Rother   other_src other   1k
 Rclk     clk      0        50
@@ -202,27 +206,68 @@ def leak_deck(header, netlist):
 
 Vdda     vdda     0        dc {{vdd}}
 
-* The held plate is forced and swept. The zero-volt sources read the current
-* that each block drives into it.
+* The held plate is forced and swept. The zero-volt source reads the current
+* that the switch drives into it.
 Vplate   plate    0        dc 0
 Vswitch_meter plate plate_switch dc 0
-Vground_meter plate plate_ground dc 0
 
 Vin      in_src   0        dc 0
 Rin      in_src   in       1k
 Rsample  sample   0        50
 Xswitch  in plate_switch sample vdda 0 bootstrap_switch
-Rground  gnd_en   0        50
-Xground  plate_ground gnd_en 0 top_ground
 
 .control
 set num_threads=1
 dc vplate {start} {stop} {step:.4g} vin {INPUT_LEVELS[0]} {INPUT_LEVELS[-1]} {INPUT_LEVELS[1] - INPUT_LEVELS[0]:.4g}
 let switch_leak = -i(vswitch_meter)
-let ground_leak = -i(vground_meter)
 let points = length(switch_leak)
 echo leak_points = $&points
-wrdata leak.txt switch_leak ground_leak
+wrdata leak.txt switch_leak
+.endc
+.end
+"""
+
+
+def ground_leak_deck(header, netlist):
+    """top_ground's gate sits below ground only after a kick at the hold edge,
+    which an operating point does not show, so each plate level gets its own
+    cell through one track phase and the hold that follows."""
+    plates = []
+    for index, level in enumerate(PLATE_LEVELS):
+        plates += [f"Vplate{index:02d} plate{index:02d} 0 dc {level:.4g}",
+                   f"Vmeter{index:02d} plate{index:02d} top{index:02d} dc 0",
+                   f"Xground{index:02d} top{index:02d} gnd_en sample vr vdda 0 top_ground"]
+    measures = []
+    for index in range(len(PLATE_LEVELS)):
+        measures += [f"meas tran leak{index:02d} avg i(vmeter{index:02d}) from={HOLD_START + LEAK_FROM:.4g} "
+                     f"to={HOLD_START + LEAK_TO:.4g}",
+                     f"let ground_leak = -leak{index:02d}",
+                     f"echo ground_leak_{index:02d} = $&ground_leak"]
+    lines = "\n".join(plates)
+    control = "\n".join(measures)
+    return f"""Virtrim top_ground leakage into a held plate
+.include {header}
+.include {netlist}
+.option method=gear reltol=1e-4
+
+Vdda     vdda     0        dc {{vdd}}
+Vref     vr_src   0        dc {{vref}}
+Rref     vr_src   vr       10
+
+* one track phase as in a frame, then the hold
+Vsample  sample_src 0 PWL(0 0 {TRACK_START:.4g} 0 {TRACK_START + 1e-9:.4g} {{vdd}} {HOLD_START - 1e-9:.4g} {{vdd}} {HOLD_START:.4g} 0)
+Rsample  sample_src sample_in 50
+Xsample_buffer sample sample_in vdda 0 sg13g2_buf_2
+Rground  ground_in 0        50
+Xground_buffer gnd_en ground_in vdda 0 sg13g2_buf_1
+
+* every plate level has its own cell and meter
+{lines}
+
+.control
+set num_threads=1
+tran 2n {HOLD_START + LEAK_TO:.4g} 0 10n
+{control}
 .endc
 .end
 """
@@ -360,23 +405,24 @@ def unit_sigma(values):
     return caps.mean(), sigma
 
 
-def leak_tables(work):
+def leak_tables(work, values):
     path = os.path.join(work, "leak.txt")
     if not os.path.isfile(path):
         raise BenchError(f"{path}: missing")
     rows = np.loadtxt(path, ndmin=2)
     count = len(PLATE_LEVELS) * len(INPUT_LEVELS)
-    if rows.shape != (count, 4) or not np.all(np.isfinite(rows)):
-        raise BenchError(f"{path}: expected {count} rows of 4 columns, got {rows.shape}")
+    if rows.shape != (count, 2) or not np.all(np.isfinite(rows)):
+        raise BenchError(f"{path}: expected {count} rows of 2 columns, got {rows.shape}")
     plate = rows[:, 0].reshape(len(INPUT_LEVELS), len(PLATE_LEVELS))
     if not np.allclose(plate, np.array(PLATE_LEVELS)[None, :], atol=1e-6):
         raise BenchError(f"{path}: plate sweep not in the expected order")
     switch = rows[:, 1].reshape(len(INPUT_LEVELS), len(PLATE_LEVELS))
-    ground = rows[:len(PLATE_LEVELS), 3]
+    ground = np.array([single(values, f"ground_leak_{index:02d}", "ground_leak", -1.0, 1.0)
+                       for index in range(len(PLATE_LEVELS))])
     # Below ground the junctions conduct, so only plates from 0 V up show
     # whether the blocks are off.
-    upper = rows[:, 0] >= 0
-    if np.max(np.abs(rows[upper][:, [1, 3]])) > 1e-6:
+    upper = np.array(PLATE_LEVELS) >= 0
+    if max(np.max(np.abs(switch[:, upper])), np.max(np.abs(ground[upper]))) > 1e-6:
         raise BenchError(f"{path}: leakage above 1 uA from a plate at 0 V or more, the blocks are not off")
     return switch, ground
 
@@ -393,6 +439,7 @@ def block_decks(header, netlist, folder):
         "top_parasitic": parasitic_deck(header, netlist, width, length),
         "vbeta": vbeta_deck(header, netlist),
         "hold_leak": leak_deck(header, netlist),
+        "ground_leak": ground_leak_deck(header, netlist),
     }
 
 
@@ -435,7 +482,7 @@ def block_parameters(header, netlist, folder):
     work, values = runs["hold_leak"]
     single(values, "leak_points", "hold_leak", len(PLATE_LEVELS) * len(INPUT_LEVELS) - 0.5,
            len(PLATE_LEVELS) * len(INPUT_LEVELS) + 0.5)
-    switch, ground = leak_tables(work)
+    switch, ground = leak_tables(work, runs["ground_leak"][1])
     parameters["leak_plate_v"] = PLATE_LEVELS
     parameters["leak_input_v"] = INPUT_LEVELS
     parameters["switch_leak_a"] = switch.ravel().tolist()
