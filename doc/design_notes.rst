@@ -213,6 +213,9 @@ diode that held the pull-down's gate a threshold below VDDA drew 0.1 to
 the set path's middle node (XCdeep_set) took the stress figure at fast_hot
 from 0.094 to 0.085 V, after the rising SAMPLE kicked that node to -0.095 V.
 
+A fourth attempt, a single step whose depth follows VDDA - VR, replaced the
+single clamp and is described in section 21.
+
 The review found the cause that ended the attempt. sar_ctrl launches SAMPLE
 and every HI from the same clock edge, so the plates return to a 1.1 V input
 within 0.6 ns while the gate needs about 15 ns to come back to ground, and at
@@ -517,6 +520,10 @@ No fix was made in this issue. The rows stand open with the leak's three
 recorded attempts (section 8), and the way forward is still a HOLD output
 from sar_ctrl that ends the clamp's hold before the plates return.
 
+With the clamp of section 21 the model bench at fast_hot gave 0.308 LSB of
+peak DNL after calibration, a ramp DNL error of 0.364 LSB, 9.73 bits and no
+failed calibration in 100 draws.
+
 20 A planted VBETA slip that no model row caught
 ================================================
 
@@ -533,3 +540,195 @@ raised the peak DNL at typical to 1.01 LSB and the ramp DNL error to 0.62
 LSB. The model testbench's window search had to span the whole input range
 for that fault, because the smaller units raise the gain by about a fifth
 and moved the codes beyond the first 16 LSB search.
+
+21 A clamp gate below ground, referenced to VR
+==============================================
+
+top_ground keeps its single clamp, 2.5/0.13 um and about 370 Ohm at
+slow_cold (operating point at 50 mV, gate at 1.08 V), and drives its gate in
+hold to a level below ground. A capacitor kicks level from ground by the
+step of a node (kick) from VDDA down to VR, and a smaller one lifts it back
+by 2.5% of VDDA. level is therefore about 0.93 (VDDA - VR) - 0.025 VDDA below
+ground, which leaves a plate at 1.1 V at most VDDA + 0.07 V above the gate at
+any supply. The gate may stay down while the plates return to the input at
+the frame end and while the HI inputs rise in reset, so no HOLD output from
+sar_ctrl is needed and the timing of SAMPLE against HI no longer matters
+(design review, TG1 and TG2). level is restored to ground while SAMPLE is
+high and through test mode, so it cannot drift over many frames.
+
+The cell gained three ports, as given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - top
+     - top plate
+   * - gnd_en
+     - TOPGND, clamp on while high
+   * - sample
+     - SAMPLE, level restored while high
+   * - vr
+     - reference of the hold level, and the supply of the gates that face
+       the negative level
+   * - vdda, vss
+     - supplies
+
+The hold level and the clamp's leak into a held plate are given below, from
+block runs of the cell with its plates forced (the leak at fast_hot is the
+model bench's table, run at fast_hot after this change).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gate in hold
+     - Leak at -0.05, 0.5 and 1.05 V
+   * - fast_hot
+     - -0.257 V
+     - +18, -12 and -39 pA
+   * - typical
+     - -0.152 V
+     - below 4 pA
+   * - slow_cold
+     - -0.045 V
+     - below 0.3 pA
+   * - ff, 1.08 V, 85 C
+     - -0.044 V
+     - 1.1 to 1.8 nA
+
+The three designs proposed for this issue were weighed first, and none was
+kept.
+
+* A HOLD output with the two-step gate. Its first step must keep a 1.1 V
+  plate inside the limit at a 1.08 V supply, so a fraction of VDDA gives only
+  -0.06 V at fast_hot, where the clamp leaks about 1 nA for the 1.07 us
+  before the first bottom-plate step. The recorded attempt left 0.357 LSB.
+* A series clamp with a deep gate on the ground side. In a block run at
+  fast_hot (two 4.6 um devices for 400 Ohm, ground-side gate at -0.3 V,
+  a 5.05 pF plate at 0.25 to 1.05 V) each plate lost 1.5 to 1.75 fC in 8.6 us,
+  0.15 to 0.18 LSB. The middle node, about 8 fF, must rise about 0.2 V before
+  the plate-side device is off, and that charge comes from the plate whatever
+  the ground side does. A plate that later falls below the middle node would
+  get the charge back, so the error would follow decision 1.
+* A middle node driven near the plate. With the plate-side gate at ground
+  and the plate near 0 V, 20 pA allows well under 1 mV between the plate
+  and the middle node. A follower is off by a threshold, and even a matched
+  pair would be off by millivolts, so this needs the feedback amplifier that
+  the plan excludes.
+
+The figures of the new cell are given below. hold_error with the switch path
+moved to the array side of the meters gives the clamp's share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Now
+     - Run
+   * - hold_error at fast_hot
+     - 5.33 LSB
+     - 0.224 LSB
+     - hold_error bench, fast_hot
+   * - clamp's share of hold_error at fast_hot (over-range, full-scale and
+       mid-scale inputs)
+     - not run
+     - 0.027, 0.008 and 0.003 LSB
+     - hold_error deck, switch outside the meters
+   * - switch's share of hold_error at fast_hot
+     - 0.143 LSB (third attempt)
+     - 0.232 LSB
+     - hold_error deck, clamp outside the meters
+   * - hold_error at typical and slow_cold
+     - not recorded
+     - 0.012 and 0.0002 LSB
+     - hold_error bench
+   * - carry step at 0.5, 0.475 and 0.55 V common mode, fast_hot
+     - 2, 2 and 1 LSB
+     - 0, 0 and 0 LSB (codes 511 and 512)
+     - carry bench
+   * - switch stress, largest over VDDA at fast_hot, typical and slow_cold
+     - 0.073, 0.067 and 0.071 V
+     - 0.071, 0.062 and 0.071 V
+     - switch_stress bench
+   * - switch stress at ff 1.08 V 85 C, ss 1.08 V 85 C and ss 1.32 V -40 C
+     - 0.073, 0.069 and 0.066 V
+     - 0.073, 0.070 and 0.065 V
+     - switch_stress, corner crossings
+   * - model at fast_hot, DNL after calibration, ramp DNL error and ENOB
+     - 1.0 LSB, 0.687 LSB and 9.10 bits
+     - 0.308 LSB, 0.364 LSB and 9.73 bits
+     - model bench, fast_hot
+   * - converter at fast_hot, INL and lowest top plate
+     - 0.86 LSB and -0.047 V
+     - 0.571 LSB and -0.051 V
+     - converter bench, fast_hot
+   * - sampling SFDR at fast_hot
+     - 88.9 dB
+     - 82.3 dB
+     - sampling bench, fast_hot
+   * - analog power at typical
+     - 0.67 uW
+     - 0.69 uW
+     - power bench, typical
+
+At fast_hot the row hold_error is now set by the sampling switch, whose own
+share is 0.232 LSB on this deck. At 1.08 V and 85 C on fast silicon the
+hold level can only reach -0.044 V, the clamp leaks 1.1 to 1.8 nA and
+hold_error reads 2.05 LSB (2.13 LSB for the clamp alone). A plate at 1.1 V
+allows no deeper gate there, and a second, deeper step after decision 1
+would again need a HOLD output that ends it before the plates return.
+
+Sampling SFDR at fast_hot fell from 88.9 to 82.3 dB with the third harmonic.
+The bench reads each held value 0.57 us after the hold edge, and in that
+time the old clamp, with its gate at ground, took up to 3.3 fC from a plate
+at 1 V and almost none from a plate at 0 V. With the kick disabled in the
+same deck, which leaves the gate at ground, the SFDR was 89.8 dB, and the
+held difference against the deck as built fits 434 uV/V plus 178 uV/V3 of
+the input, a cubic term that had cancelled part of the switch's own. With
+the kick delayed by tens of ns the SFDR stayed at 82.7 dB, so the switch
+sets the figure now. The same loss of 5 dB in the third attempt probably
+has this cause.
+
+The model's leak table for the clamp comes from a transient of 29 cells, one
+for each plate level, through one track phase and the hold that follows,
+averaged from 0.2 us into the hold to its end. An operating point would show
+the gate at ground. The switch keeps its operating-point sweep.
+
+The cell has 31 MOSFETs and 13 MIM capacitors. The first cuts failed in the
+following ways.
+
+* A long PMOS current source next to a floating node drew holes from that
+  node as its n-well came up with VDDA, and the stress run's power-up put it
+  1.5 V below ground. The source now faces the delay capacitor, which
+  absorbs that charge.
+* A long NMOS with its gate on VDDA between a switched node and the delay
+  capacitor pumped its channel charge into the capacitor when the switched
+  node fell, 0.35 V above VDDA. Long devices now have a fixed source.
+* The kick node floated between its pull-up turning off and its pull-down
+  turning on, and an edge on the offset capacitor in that gap moved level
+  and kick together by up to 0.4 V, which put kick at 1.62 V at fast_hot.
+  The pull-up now follows held_late, so the pull-down is on first. The
+  offset rises fast at the hold edge, before kick falls, and falls slowly at
+  the start of tracking, after kick has risen.
+* When test mode began, XMdown's channel charge left the clamp gate up to
+  17 mV below its hold level while the plate still held its sample. XCgate
+  takes that charge, and XMup_c, gated by enable like XMdown, pulls the gate
+  up as XMdown opens.
+* A fast XMup ran pullup to VDDA while a slow cascode still held the clamp
+  gate at the hold level, 1.53 V across XMup_c. XMup is now slower than
+  XMup_c.
+* restore had no DC anchor at 1.08 V, where level is too shallow to open
+  XMrestore, and at slow_cold level stayed at +0.11 V after power-up. A
+  partner node kicked by held_b now anchors restore, and restore anchors it.
+* With the partner swinging 0.76 VDDA, XMrestore carried 1.44 V gate to
+  drain in the first hold after power-up. A load capacitor limits the swing
+  to about 0.5 VDDA.
+* The slow delay node crossed the NOR's threshold slowly, held rose slowly
+  and kick fell while XMlevel still conducted, so level sat 14 mV high in
+  test frames. An inverter after the delay node gives held a sharp edge.
+* The fast gnd_en edge kicked test_b and slow_mid 0.08 V beyond the rails.
+  Small capacitors on both bring that to 0.01 and 0.055 V (block runs at
+  fast_hot).

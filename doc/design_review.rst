@@ -435,29 +435,35 @@ TG2 ended the attempt, and the single clamp with its gate at ground was kept.
      - serious
      - A HOLD output from sar_ctrl that falls at the end of the last decision,
        357 ns before HI rises, and is low in reset.
-     - Attempt dropped. A stress frame with the comparator clock running
-       and a frame boundary, at slow_cold and ff, 1.08 V, 85 C.
+     - Attempt dropped. The fourth attempt (design notes, section 21) holds
+       the gate where a 1.1 V plate stays inside the limit at every supply,
+       so it needs no HOLD output. The stress frame with a frame boundary is
+       not built.
    * - TG2
      - Reset during a conversion raises every HI while SAMPLE stays low, so
        the gate stayed at the deep level as the plates returned: 0.247 V over
        VDDA at slow_cold, 0.151 V at typical.
      - serious
      - HOLD low in reset, as in TG1.
-     - Attempt dropped. A stress frame cut by reset.
+     - Attempt dropped. Covered in the fourth attempt as TG1 is. The stress
+       frame cut by reset is not built.
    * - TG3
      - The long diode drew 0.39 uA a cell at typical and 0.75 uA at
        fast_hot. Analog power rose from 0.66 to 1.65 uW at typical, against
        0.2 uW of leakage in the plan.
      - moderate
      - A much weaker bleed.
-     - Attempt dropped.
+     - Attempt dropped. The fourth attempt has no static path, 0.69 uW at
+       typical (power bench).
    * - TG4
      - The cell's latches were not reset before the first SAMPLE, so the
        first hold after power-up at slow_cold started with the gate at
        +0.037 V instead of -0.046 V.
      - minor
      - A reset from HOLD.
-     - Attempt dropped.
+     - Attempt dropped. The fourth attempt restores its level in every track
+       phase and test mode, and in block runs its first hold after power-up
+       at slow_cold already sat at the designed level.
    * - TG5
      - Without a comparator clock in the hold the gate stayed at the first
        depth, and at ff, 1.08 V, 85 C a plate at -0.1 V took -57 fC. The
