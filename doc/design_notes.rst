@@ -519,8 +519,8 @@ failed its calibration and left code 511 at a DNL of -0.85. The leak moves a
 held plate by an amount that depends on its voltage, so the codes beside the
 mid-scale carry move as in the transistor runs' carry_step row (2 LSB), and
 the calibration, which corrects labels and not thresholds, cannot remove it.
-No fix was made in this issue. The rows stand open with the leak's three
-recorded attempts (section 8), and the way forward is still a HOLD output
+No fix was made then. The rows stood open with the leak's three
+recorded attempts (section 8), and the way forward then was a HOLD output
 from sar_ctrl that ends the clamp's hold before the plates return.
 
 With the clamp of section 23 the model bench at fast_hot gave 0.308 LSB of
@@ -729,7 +729,7 @@ model bench's table, run at fast_hot after this change).
      - -0.044 V
      - 1.1 to 1.8 nA
 
-The three designs proposed for this issue were weighed first, and none was
+The three designs first proposed against the leak were weighed, and none was
 kept.
 
 * A HOLD output with the two-step gate. Its first step must keep a 1.1 V

@@ -133,7 +133,7 @@ the test or run that covers it, with the state of that test in this project.
 =============================
 
 A second reading of the plan gave five more cases. They were taken with the
-first converter issue and are handled as follows.
+first converter and are handled as follows.
 
 .. list-table::
    :header-rows: 1
