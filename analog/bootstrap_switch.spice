@@ -8,23 +8,36 @@
 * gate has fallen, because grounding it earlier drags the input through the
 * still conducting switch.
 *
-* The switch is two devices in series. In hold their shared node floats to
-* where both leak alike, a few tens of mV above the lower terminal, so the
-* device on that side has a negative Vgs. At fast_hot this cuts the off
-* leakage with 1 V across the switch from 5.9 nA to 0.37 nA. Longer channels
-* leak more in this kit (halo implants), and a single narrow device stops
-* near 0.45 nA, so neither gets close.
+* The switch is three devices in series. In hold each inner node floats to
+* where its two devices leak alike, a few tens of mV above the node below,
+* so every device but the lowest has a negative Vgs. A conversion only
+* lowers the plates, so the leak runs from the input into a plate that ends
+* near ground, and the narrow plate-side device sets it. Longer channels leak
+* more in this kit (halo implants), so the devices stay at minimum length.
 *
-* With the pair's higher on-resistance the plate lags the input for some
-* ns after SAMPLE rises, and a fast boost would put the boost and that lag
-* together across the plate-side device. XMinput is therefore long, so the
-* bottom plate of the boost capacitor, and with it the gate, climbs slowly
-* enough for the plate to follow. XMtop is narrow for a related reason. A
-* fast first step of the gate couples through XMinput's long gate into the
-* input node behind the 1 kOhm source, and with XMtop at 2 um that node
-* reached 1.16 V while boot_bottom was still at -0.04 V (ff, 1.08 V, 85 C).
+* With the higher on-resistance the plate lags the input for some ns after
+* SAMPLE rises, and a fast boost would put the boost and that lag together
+* across the plate-side device. XMinput is therefore long and XCbottom loads
+* the bottom plate of the boost capacitor, so that plate, and with it the
+* gate, climbs slowly enough for the plate to follow. XMinput is not made
+* longer still, because its gate is most of the gate load and the boost
+* would drop. XCbottom also slows the fall of boot_bottom at the hold edge,
+* while the stack pulls the gate down under a boot_top that is still high.
+* A 12 um square put XMstack_a 0.36 V over VDDA at slow_cold, so keep it
+* near 8 um.
+*
+* XMtop is narrow for a related reason. A fast first step of the gate
+* couples through XMinput's long gate into the input node behind the 1 kOhm
+* source, and with XMtop at 2 um that node reached 1.16 V while boot_bottom
+* was still at -0.04 V (ff, 1.08 V, 85 C).
 * The narrow XMtop in turn loads top_gate less, so XCtop_gate takes the kick
 * that the overlaps of XMpullup_a and XMstart put on top_gate as SAMPLE rises.
+*
+* The falling gate drags switch_inner to about ground, since only junctions
+* hold it, and it is left there. The smallest MIM capacitor on it held it
+* higher, but at 85 C that charge then leaked into a plate near ground and
+* nearly doubled the hold error. With a 1.1 V sample the plate-side
+* device carries 1.13 V, inside the limit at a 1.08 V supply.
 *
 * The falling gate drags switch_mid down, to -0.2 V with a sample at -0.1 V,
 * where nothing restores it at -40 C. When the gate is down, lift rises to about
@@ -38,13 +51,12 @@
 * In hold switch_mid floats, so a sample held at -0.1 V followed by an
 * input of 1.1 V put 1.19 V across XMswitch_in. XCstep couples input steps
 * into switch_mid, which then rises with the input, and XMswitch_in carries
-* 0.70 V in that case at slow_cold. Its cost is charge on the held plate. At
-* fast_hot a 1 V rise of the input 20 ns after the hold edge raises the mean
-* leak into a plate at 0 V from 0.38 to 0.43 nA over the next 9 us.
+* 0.70 V in that case at slow_cold. Its cost is charge on the held plate
+* when the input moves during the hold.
 *
-* XCstep also couples a fall. While the input stands high at 85 C,
-* XMswitch_out lets switch_mid relax to a low plate, and when the input falls
-* back within the same hold switch_mid is pushed to -0.3 V, where the pair's
+* XCstep also couples a fall. While the input stands high at 85 C, the lower
+* devices let switch_mid relax to a low plate, and when the input falls back
+* within the same hold switch_mid is pushed to -0.3 V, where the switch's
 * own channels clamp it. At 85 C XMlift alone lets lift creep to within
 * 0.11 V of VDDA, and the dummy then saw up to VDDA + 0.21 V. The off current
 * of XMlift_leak holds lift 0.22 to 0.28 V below VDDA at 85 C, which keeps
@@ -74,9 +86,10 @@ XMnor_n1    start      hold       vss        vss  sg13_lv_nmos w=0.3u  l=0.13u a
 XMnor_n2    start      late       vss        vss  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCstart     start      vss        cap_cmim w=2u l=2u                                                         $ damps the kick from the hold edge
 
-* sampling switch, a series pair
-XMswitch_in  switch_mid gate       in         vss  sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ pair is 2.2 to 3.8 kOhm at slow_cold, SFDR sets the limit
-XMswitch_out out        gate       switch_mid vss  sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ as XMswitch_in; minimum length leaks least per unit of Ron
+* sampling switch, three in series
+XMswitch_in     switch_mid   gate   in           vss  sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ minimum length leaks least per unit of Ron
+XMswitch_middle switch_inner gate   switch_mid   vss  sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ third device in series, 4.3 to 7.0 kOhm for the three at slow_cold
+XMswitch_out    out          gate   switch_inner vss  sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u $ narrow, its width sets the leak into a plate near ground
 XCstep      in         switch_mid cap_cmim w=1.14u l=1.15u                                                $ smallest MIM the kit allows (width 1.14 um, area 1.3 um2)
 
 * switch_mid restore after the hold edge
@@ -91,6 +104,7 @@ XCboot      boot_top   boot_bottom cap_cmim w=16u l=16u                         
 XMinput     boot_bottom gate      in         vss  sg13_lv_nmos w=0.15u l=25u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, the boost takes tens of ns so the plate can follow
 XMbottom    boot_bottom hold_late vss        vss  sg13_lv_nmos w=4u    l=0.13u as=1.36p  ad=1.36p  ps=8.68u pd=8.68u $ holds the bottom plate near ground while the gate charges
 XMbottom_early boot_bottom hold   vss        vss  sg13_lv_nmos w=1u    l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ holds boot_bottom above -0.05 V at the hold edge
+XCbottom    boot_bottom vss       cap_cmim w=8u l=8u                                                        $ about 0.1 pF, slows the boost to the pace of the plate
 XMcharge    boot_top   gate       vdda       boot_top sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * top plate to gate

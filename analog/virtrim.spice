@@ -179,6 +179,11 @@ XO_midn2       midn2_a midn2_l vddd vss sg13g2_inv_1
 XO_midn1       midn1_a midn1_l vddd vss sg13g2_inv_1
 XO_midn0       midn0_a midn0_l vddd vss sg13g2_inv_1
 
+* SAMPLE and TOPGND drive a few small gates, and on the bridges' 0.1 ns edges
+* the cells' own Miller kick put SAMPLE 0.128 V over VDDA and 0.091 V below
+* ground at slow_cold. About 38 fF on each line holds that near 0.04 V.
+XC_sample_load sample_a vss cap_cmim w=5u l=5u
+XC_topgnd_load topgnd_a vss cap_cmim w=5u l=5u
 
 * ------------------------------------------------------------------------------
 * Analog core

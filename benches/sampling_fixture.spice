@@ -10,7 +10,8 @@
 * redefines cycles and frames. The stress run instead puts the peaks of a
 * 25 kHz sine, 10% beyond full scale, in the middle of the sampling windows.
 .param frame     = 10u
-.param window    = 1.4286u
+.param period    = 714.2857n
+.param window    = {2*period}
 .param rise      = 0.5u
 .param fall      = {rise+window}
 .param stress    = 0
@@ -58,89 +59,141 @@ Vreverse reverse 0 PWL(0 0 {reverse_at} 0 {reverse_at+1n} {stress}
 Vswap    swap    0 PWL(0 0 {swap_at} 0 {swap_at+1n} {stress} {swap_back} {stress} {swap_back+1n} 0)
 
 * ------------------------------------------------------------------------------
-* Sample and ground controls
+* Controls, as at the top level
 * ------------------------------------------------------------------------------
 
-* Both edges are 1 ns ramps. The extra corners on and after each ramp are
-* breakpoints that hold the time step short while the switches move. With
-* long steps into an edge a Newton iteration can turn NaN, after which the
-* run stops with a time step too small.
-Vsample sample_src 0 PWL(0 0 {rise} 0
-+ {rise+0.2n} {0.2*vdd} {rise+0.4n} {0.4*vdd} {rise+0.6n} {0.6*vdd} {rise+0.8n} {0.8*vdd} {rise+1n} {vdd}
-+ {rise+1.5n} {vdd} {rise+2n} {vdd} {rise+3n} {vdd} {rise+5n} {vdd} {rise+10n} {vdd} {rise+20n} {vdd}
-+ {fall} {vdd}
-+ {fall+0.2n} {0.8*vdd} {fall+0.4n} {0.6*vdd} {fall+0.6n} {0.4*vdd} {fall+0.8n} {0.2*vdd} {fall+1n} 0
-+ {fall+1.5n} 0 {fall+2n} 0 {fall+3n} 0 {fall+5n} 0 {fall+10n} 0 {fall+20n} 0
+* Every control passes the same kit cell as in virtrim.spice, fed with the
+* bridges' 0.1 ns edges, and SAMPLE and TOPGND carry the same capacitors.
+* HI and MID arrive inverted, as from the logic. The corners after each edge
+* are breakpoints that hold the time step short while the switches move.
+* With long steps into an edge a Newton iteration can turn NaN, after which
+* the run stops with a time step too small.
+.param edge = 0.1n
+
+* SAMPLE in every frame, from P0 to P2
+Vsample sample_l 0 PWL(0 0 {rise} 0 {rise+edge} {vdd}
++ {rise+0.5n} {vdd} {rise+1n} {vdd} {rise+2n} {vdd} {rise+5n} {vdd} {rise+10n} {vdd} {rise+20n} {vdd}
++ {fall} {vdd} {fall+edge} 0
++ {fall+0.5n} 0 {fall+1n} 0 {fall+2n} 0 {fall+5n} 0 {fall+10n} 0 {fall+20n} 0
 + {frame} 0) r=0 td={frame}
-Rsample sample_src sample_in 50
-Xsample_buffer sample sample_in vdda 0 sg13g2_buf_2
+Xsample_cell sample sample_l vdda 0 sg13g2_buf_4
+Xsample_load sample 0 cap_cmim w=5u l=5u
 
 * Test mode only in the stress run: the top plates are grounded in frames 3
 * and 5, after the N and then the P input has peaked at 1.1 V. The pulse does
 * not repeat, so the low-hold frame keeps its held plates.
 .param ground_on  = {rise+2u}
 .param ground_off = {rise+9u}
-Vground ground_src 0 PWL(0 0 {ground_on} 0
-+ {ground_on+0.2n} {0.2*stress*vdd} {ground_on+0.4n} {0.4*stress*vdd} {ground_on+0.6n} {0.6*stress*vdd}
-+ {ground_on+0.8n} {0.8*stress*vdd} {ground_on+1n} {stress*vdd}
-+ {ground_on+2n} {stress*vdd} {ground_on+5n} {stress*vdd} {ground_on+20n} {stress*vdd}
-+ {ground_off} {stress*vdd}
-+ {ground_off+0.2n} {0.8*stress*vdd} {ground_off+0.4n} {0.6*stress*vdd} {ground_off+0.6n} {0.4*stress*vdd}
-+ {ground_off+0.8n} {0.2*stress*vdd} {ground_off+1n} 0
-+ {ground_off+2n} 0 {ground_off+5n} 0 {ground_off+20n} 0
-+ {2*frame+ground_on} 0
-+ {2*frame+ground_on+0.2n} {0.2*stress*vdd} {2*frame+ground_on+0.4n} {0.4*stress*vdd} {2*frame+ground_on+0.6n} {0.6*stress*vdd}
-+ {2*frame+ground_on+0.8n} {0.8*stress*vdd} {2*frame+ground_on+1n} {stress*vdd}
-+ {2*frame+ground_on+2n} {stress*vdd} {2*frame+ground_on+5n} {stress*vdd} {2*frame+ground_on+20n} {stress*vdd}
-+ {2*frame+ground_off} {stress*vdd}
-+ {2*frame+ground_off+0.2n} {0.8*stress*vdd} {2*frame+ground_off+0.4n} {0.6*stress*vdd} {2*frame+ground_off+0.6n} {0.4*stress*vdd}
-+ {2*frame+ground_off+0.8n} {0.2*stress*vdd} {2*frame+ground_off+1n} 0
-+ {2*frame+ground_off+2n} 0 {2*frame+ground_off+5n} 0 {2*frame+ground_off+20n} 0) td={3*frame}
-Rground ground_src ground_in 50
-Xground_buffer gnd_en ground_in vdda 0 sg13g2_buf_2
+Vground topgnd_l 0 PWL(0 0
++ {ground_on} 0 {ground_on+edge} {stress*vdd}
++ {ground_on+1n} {stress*vdd} {ground_on+5n} {stress*vdd} {ground_on+20n} {stress*vdd}
++ {ground_off} {stress*vdd} {ground_off+edge} 0
++ {ground_off+1n} 0 {ground_off+5n} 0 {ground_off+20n} 0
++ {2*frame+ground_on} 0 {2*frame+ground_on+edge} {stress*vdd}
++ {2*frame+ground_on+1n} {stress*vdd} {2*frame+ground_on+5n} {stress*vdd} {2*frame+ground_on+20n} {stress*vdd}
++ {2*frame+ground_off} {stress*vdd} {2*frame+ground_off+edge} 0
++ {2*frame+ground_off+1n} 0 {2*frame+ground_off+5n} 0 {2*frame+ground_off+20n} 0) td={3*frame}
+Xground_cell gnd_en topgnd_l vdda 0 sg13g2_buf_2
+Xground_load gnd_en 0 cap_cmim w=5u l=5u
 
-* Every bottom plate holds VR, except in the stress run's test frames. There
-* the N array in frame 3, and the P array in frame 5, takes the largest test
-* pattern as the controller applies it: every bottom plate falls to VBETA half
-* a period after TOPGND rises, goes on to ground half a period later, and is
-* back at VR half a period after TOPGND falls. The plate then dips below
-* ground while its input still sits near 1.1 V.
-.param entry  = {rise+2u+357n}
-.param settle = {entry+357n}
-.param leave  = {rise+9u+357n}
-Vhin hin_src 0 PWL(0 0 1u {vdd}
-+ {3*frame+entry} {vdd} {3*frame+entry+1n} {(1-stress)*vdd}
-+ {3*frame+leave} {(1-stress)*vdd} {3*frame+leave+1n} {vdd})
-Rhin hin_src hin_in 50
-Xhin_buffer hin hin_in vdda 0 sg13g2_buf_2
-Vmidn midn_src 0 PWL(0 0
-+ {3*frame+entry} 0 {3*frame+entry+1n} {stress*vdd}
-+ {3*frame+settle} {stress*vdd} {3*frame+settle+1n} 0)
-Rmidn midn_src midn_in 50
-Xmidn_buffer midn midn_in vdda 0 sg13g2_buf_2
-Vhip hip_src 0 PWL(0 0 1u {vdd}
-+ {5*frame+entry} {vdd} {5*frame+entry+1n} {(1-stress)*vdd}
-+ {5*frame+leave} {(1-stress)*vdd} {5*frame+leave+1n} {vdd})
-Rhip hip_src hip_in 50
-Xhip_buffer hip hip_in vdda 0 sg13g2_buf_2
-Vmidp midp_src 0 PWL(0 0
-+ {5*frame+entry} 0 {5*frame+entry+1n} {stress*vdd}
-+ {5*frame+settle} {stress*vdd} {5*frame+settle+1n} 0)
-Rmidp midp_src midp_in 50
-Xmidp_buffer midp midp_in vdda 0 sg13g2_buf_2
+* Every bottom plate holds VR, except in the stress run's test frames and
+* its last two frames. In the test frames the N array in frame 3, and the P
+* array in frame 5, takes the largest test pattern as the controller applies
+* it: every bottom plate falls to VBETA half a period after TOPGND rises, goes
+* on to ground half a period later, and is back at VR half a period after
+* TOPGND falls. The plate then dips below ground while its input still sits
+* near 1.1 V.
+*
+* Frames 9 and 10 sample P at 1.1 V and N at -0.1 V, and the comparator
+* clock runs from P3, so any circuit driven by it reaches its deepest state.
+* Decision 1 drops the largest P capacitor and decision 2 the other nine,
+* which leaves the plate where a conversion of this input ends. In frame 9
+* the P array returns to VR at the start of the next P0, from the same edge
+* as SAMPLE. In frame 10 a reset at P5 returns it while SAMPLE stays low and
+* the clock stops. The largest capacitor switches on its own because ten
+* drivers at once leave the whole P array floating in their break-before-make
+* gap, where the gate kick of the VR switches lifted it by 70 mV.
+.param entry  = {rise+2u+period/2}
+.param settle = {entry+period/2}
+.param leave  = {rise+9u+period/2}
+.param decide = {rise+3.5*period}
+.param reset  = {10*frame+rise+5*period}
+Vhin hin_l 0 PWL(0 0
++ {3*frame+entry} 0 {3*frame+entry+edge} {stress*vdd}
++ {3*frame+leave} {stress*vdd} {3*frame+leave+edge} 0)
+Vmidn midn_l 0 PWL(0 0 1u {vdd}
++ {3*frame+entry} {vdd} {3*frame+entry+edge} {(1-stress)*vdd}
++ {3*frame+settle} {(1-stress)*vdd} {3*frame+settle+edge} {vdd})
+Vhip9 hip9_l 0 PWL(0 0
++ {5*frame+entry} 0 {5*frame+entry+edge} {stress*vdd} {5*frame+leave} {stress*vdd} {5*frame+leave+edge} 0
++ {9*frame+decide} 0 {9*frame+decide+edge} {stress*vdd}
++ {10*frame+rise} {stress*vdd} {10*frame+rise+edge} 0 {10*frame+rise+1n} 0 {10*frame+rise+5n} 0 {10*frame+rise+20n} 0
++ {10*frame+decide} 0 {10*frame+decide+edge} {stress*vdd}
++ {reset} {stress*vdd} {reset+edge} 0 {reset+1n} 0 {reset+5n} 0 {reset+20n} 0)
+Vhip_rest hip_rest_l 0 PWL(0 0
++ {5*frame+entry} 0 {5*frame+entry+edge} {stress*vdd} {5*frame+leave} {stress*vdd} {5*frame+leave+edge} 0
++ {9*frame+decide+period} 0 {9*frame+decide+period+edge} {stress*vdd}
++ {10*frame+rise} {stress*vdd} {10*frame+rise+edge} 0 {10*frame+rise+1n} 0 {10*frame+rise+5n} 0 {10*frame+rise+20n} 0
++ {10*frame+decide+period} 0 {10*frame+decide+period+edge} {stress*vdd}
++ {reset} {stress*vdd} {reset+edge} 0 {reset+1n} 0 {reset+5n} 0 {reset+20n} 0)
+Vmidp midp_l 0 PWL(0 0 1u {vdd}
++ {5*frame+entry} {vdd} {5*frame+entry+edge} {(1-stress)*vdd}
++ {5*frame+settle} {(1-stress)*vdd} {5*frame+settle+edge} {vdd})
+
+Xhip_cell9   hip9   hip9_l      vdda 0 sg13g2_inv_1
+Xhip_cell8   hip8   hip_rest_l  vdda 0 sg13g2_inv_1
+Xhip_cell7   hip7   hip_rest_l  vdda 0 sg13g2_inv_1
+Xhip_cell6   hip6   hip_rest_l  vdda 0 sg13g2_inv_1
+Xhip_cell5   hip5   hip_rest_l  vdda 0 sg13g2_inv_1
+Xhip_cell4   hip4   hip_rest_l  vdda 0 sg13g2_inv_1
+Xhip_cell3   hip3   hip_rest_l  vdda 0 sg13g2_inv_1
+Xhip_cell2   hip2   hip_rest_l  vdda 0 sg13g2_inv_1
+Xhip_cell1   hip1   hip_rest_l  vdda 0 sg13g2_inv_1
+Xhip_cell0   hip0   hip_rest_l  vdda 0 sg13g2_inv_1
+Xmidp_cell9  midp9  midp_l      vdda 0 sg13g2_inv_1
+Xmidp_cell8  midp8  midp_l      vdda 0 sg13g2_inv_1
+Xmidp_cell7  midp7  midp_l      vdda 0 sg13g2_inv_1
+Xmidp_cell6  midp6  midp_l      vdda 0 sg13g2_inv_1
+Xmidp_cell5  midp5  midp_l      vdda 0 sg13g2_inv_1
+Xmidp_cell4  midp4  midp_l      vdda 0 sg13g2_inv_1
+Xmidp_cell3  midp3  midp_l      vdda 0 sg13g2_inv_1
+Xmidp_cell2  midp2  midp_l      vdda 0 sg13g2_inv_1
+Xmidp_cell1  midp1  midp_l      vdda 0 sg13g2_inv_1
+Xmidp_cell0  midp0  midp_l      vdda 0 sg13g2_inv_1
+Xhin_cell9   hin9   hin_l       vdda 0 sg13g2_inv_1
+Xhin_cell8   hin8   hin_l       vdda 0 sg13g2_inv_1
+Xhin_cell7   hin7   hin_l       vdda 0 sg13g2_inv_1
+Xhin_cell6   hin6   hin_l       vdda 0 sg13g2_inv_1
+Xhin_cell5   hin5   hin_l       vdda 0 sg13g2_inv_1
+Xhin_cell4   hin4   hin_l       vdda 0 sg13g2_inv_1
+Xhin_cell3   hin3   hin_l       vdda 0 sg13g2_inv_1
+Xhin_cell2   hin2   hin_l       vdda 0 sg13g2_inv_1
+Xhin_cell1   hin1   hin_l       vdda 0 sg13g2_inv_1
+Xhin_cell0   hin0   hin_l       vdda 0 sg13g2_inv_1
+Xmidn_cell9  midn9  midn_l      vdda 0 sg13g2_inv_1
+Xmidn_cell8  midn8  midn_l      vdda 0 sg13g2_inv_1
+Xmidn_cell7  midn7  midn_l      vdda 0 sg13g2_inv_1
+Xmidn_cell6  midn6  midn_l      vdda 0 sg13g2_inv_1
+Xmidn_cell5  midn5  midn_l      vdda 0 sg13g2_inv_1
+Xmidn_cell4  midn4  midn_l      vdda 0 sg13g2_inv_1
+Xmidn_cell3  midn3  midn_l      vdda 0 sg13g2_inv_1
+Xmidn_cell2  midn2  midn_l      vdda 0 sg13g2_inv_1
+Xmidn_cell1  midn1  midn_l      vdda 0 sg13g2_inv_1
+Xmidn_cell0  midn0  midn_l      vdda 0 sg13g2_inv_1
 
 * The ladder is on from TOPGND's rise to the return to VR in both test frames.
-Vladder ladder_src 0 PWL(0 0 1u {vdd}
-+ {3*frame+rise+2u} {vdd} {3*frame+rise+2u+1n} {(1-stress)*vdd}
-+ {3*frame+leave} {(1-stress)*vdd} {3*frame+leave+1n} {vdd}
-+ {5*frame+rise+2u} {vdd} {5*frame+rise+2u+1n} {(1-stress)*vdd}
-+ {5*frame+leave} {(1-stress)*vdd} {5*frame+leave+1n} {vdd})
-Rladder ladder_src ladder_in 50
-Xladder_buffer ladder_en_b ladder_in vdda 0 sg13g2_buf_1
+Vladder ladder_l 0 PWL(0 0 1u {vdd}
++ {3*frame+ground_on} {vdd} {3*frame+ground_on+edge} {(1-stress)*vdd}
++ {3*frame+leave} {(1-stress)*vdd} {3*frame+leave+edge} {vdd}
++ {5*frame+ground_on} {vdd} {5*frame+ground_on+edge} {(1-stress)*vdd}
++ {5*frame+leave} {(1-stress)*vdd} {5*frame+leave+edge} {vdd})
+Xladder_cell ladder_en_b ladder_l vdda 0 sg13g2_buf_1
 
-* comparator clock low
-Rlow  low_in 0 50
-Xclock_buffer  clk low_in vdda 0 sg13g2_buf_1
+* comparator clock, high in the first half of P3 to P13 in frame 9 and of
+* P3 and P4 in frame 10
+Vclock9  clock_mid 0         PULSE(0 {stress*vdd} {9*frame+rise+3*period} {edge} {edge} {period/2-edge} {period} 11)
+Vclock10 clk_l     clock_mid PULSE(0 {stress*vdd} {10*frame+rise+3*period} {edge} {edge} {period/2-edge} {period} 2)
+Xclock_cell clk clk_l vdda 0 sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
 * Switches and top-plate loads
@@ -164,26 +217,26 @@ Xladder       vr ladder_en_b vbeta 0 beta_ladder
 
 Xarray_p      topp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vr cdac
 Xarray_n      topn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vr cdac
-Xdriver_p9    hip midp bp9 vr vbeta vdda 0 driver3
-Xdriver_p8    hip midp bp8 vr vbeta vdda 0 driver3
-Xdriver_p7    hip midp bp7 vr vbeta vdda 0 driver3
-Xdriver_p6    hip midp bp6 vr vbeta vdda 0 driver3
-Xdriver_p5    hip midp bp5 vr vbeta vdda 0 driver3
-Xdriver_p4    hip midp bp4 vr vbeta vdda 0 driver3
-Xdriver_p3    hip midp bp3 vr vbeta vdda 0 driver3
-Xdriver_p2    hip midp bp2 vr vbeta vdda 0 driver3
-Xdriver_p1    hip midp bp1 vr vbeta vdda 0 driver3
-Xdriver_p0    hip midp bp0 vr vbeta vdda 0 driver3
-Xdriver_n9    hin midn bn9 vr vbeta vdda 0 driver3
-Xdriver_n8    hin midn bn8 vr vbeta vdda 0 driver3
-Xdriver_n7    hin midn bn7 vr vbeta vdda 0 driver3
-Xdriver_n6    hin midn bn6 vr vbeta vdda 0 driver3
-Xdriver_n5    hin midn bn5 vr vbeta vdda 0 driver3
-Xdriver_n4    hin midn bn4 vr vbeta vdda 0 driver3
-Xdriver_n3    hin midn bn3 vr vbeta vdda 0 driver3
-Xdriver_n2    hin midn bn2 vr vbeta vdda 0 driver3
-Xdriver_n1    hin midn bn1 vr vbeta vdda 0 driver3
-Xdriver_n0    hin midn bn0 vr vbeta vdda 0 driver3
+Xdriver_p9    hip9   midp9  bp9  vr vbeta vdda 0 driver3
+Xdriver_p8    hip8   midp8  bp8  vr vbeta vdda 0 driver3
+Xdriver_p7    hip7   midp7  bp7  vr vbeta vdda 0 driver3
+Xdriver_p6    hip6   midp6  bp6  vr vbeta vdda 0 driver3
+Xdriver_p5    hip5   midp5  bp5  vr vbeta vdda 0 driver3
+Xdriver_p4    hip4   midp4  bp4  vr vbeta vdda 0 driver3
+Xdriver_p3    hip3   midp3  bp3  vr vbeta vdda 0 driver3
+Xdriver_p2    hip2   midp2  bp2  vr vbeta vdda 0 driver3
+Xdriver_p1    hip1   midp1  bp1  vr vbeta vdda 0 driver3
+Xdriver_p0    hip0   midp0  bp0  vr vbeta vdda 0 driver3
+Xdriver_n9    hin9   midn9  bn9  vr vbeta vdda 0 driver3
+Xdriver_n8    hin8   midn8  bn8  vr vbeta vdda 0 driver3
+Xdriver_n7    hin7   midn7  bn7  vr vbeta vdda 0 driver3
+Xdriver_n6    hin6   midn6  bn6  vr vbeta vdda 0 driver3
+Xdriver_n5    hin5   midn5  bn5  vr vbeta vdda 0 driver3
+Xdriver_n4    hin4   midn4  bn4  vr vbeta vdda 0 driver3
+Xdriver_n3    hin3   midn3  bn3  vr vbeta vdda 0 driver3
+Xdriver_n2    hin2   midn2  bn2  vr vbeta vdda 0 driver3
+Xdriver_n1    hin1   midn1  bn1  vr vbeta vdda 0 driver3
+Xdriver_n0    hin0   midn0  bn0  vr vbeta vdda 0 driver3
 Xwire_p9      bp9 0 cparasitic c=30f
 Xwire_p8      bp8 0 cparasitic c=20f
 Xwire_p7      bp7 0 cparasitic c=10f

@@ -1,4 +1,4 @@
-Virtrim switch stress: 10% beyond full scale and test-mode entry
+Virtrim switch stress: 10% beyond full scale, test-mode entry, frame end and reset
 * ------------------------------------------------------------------------------
 * switch_stress.sp    Switch device voltages, input beyond full scale
 * ------------------------------------------------------------------------------
@@ -9,12 +9,20 @@ Virtrim switch stress: 10% beyond full scale and test-mode entry
 
 .param stress = 1
 
-.save v(vdda) v(inp) v(inn) v(topp) v(topn) v(sample) v(gnd_en)
+* Gear integration once stopped with a time step too small at the first
+* rising edge of the comparator clock in frame 9, at slow_cold. Steps of at
+* most 1 ns for 30 ns from 5 ns before each rising edge keep it running.
+.param window_start  = {9*frame+rise+3*period-5n}
+.param window_step   = 1n
+.param window_period = {period}
+.include $ROOT/benches/step_windows.spice
+
+.save v(vdda) v(inp) v(inn) v(topp) v(topn) v(sample) v(gnd_en) v(clk)
 .save v(xswitch_p.hold) v(xswitch_p.late) v(xswitch_p.hold_late) v(xswitch_p.nor_mid) v(xswitch_p.start)
-.save v(xswitch_p.switch_mid) v(xswitch_p.gate) v(xswitch_p.boot_top) v(xswitch_p.boot_bottom) v(xswitch_p.top_gate)
+.save v(xswitch_p.switch_mid) v(xswitch_p.switch_inner) v(xswitch_p.gate) v(xswitch_p.boot_top) v(xswitch_p.boot_bottom) v(xswitch_p.top_gate)
 .save v(xswitch_p.pullup_mid) v(xswitch_p.stack_upper) v(xswitch_p.stack_lower) v(xswitch_p.lift)
 .save v(xswitch_n.hold) v(xswitch_n.late) v(xswitch_n.hold_late) v(xswitch_n.nor_mid) v(xswitch_n.start)
-.save v(xswitch_n.switch_mid) v(xswitch_n.gate) v(xswitch_n.boot_top) v(xswitch_n.boot_bottom) v(xswitch_n.top_gate)
+.save v(xswitch_n.switch_mid) v(xswitch_n.switch_inner) v(xswitch_n.gate) v(xswitch_n.boot_top) v(xswitch_n.boot_bottom) v(xswitch_n.top_gate)
 .save v(xswitch_n.pullup_mid) v(xswitch_n.stack_upper) v(xswitch_n.stack_lower) v(xswitch_n.lift)
 
 .control
@@ -24,22 +32,30 @@ set num_threads=1
 * Device voltages, 10% beyond full scale
 * ------------------------------------------------------------------------------
 
-tran 10u 90u 0 20n uic
+tran 10u 105.6u 0 20n uic
 let finish = time[length(time)-1]
 let worst = 0
-let worst_moving = 0
 let zero = 0*v(vdda)
 
-* frame 8 on its own, the input that rises and falls within one hold
-let moving = time gt 80e-6
+* frame 8 on its own, the input that rises and falls within one hold; the
+* return of the P array at the end of frame 9 and the tracking after it; the
+* reset in frame 10 and the held plates after it
+let in_frame_8   = (time gt 80e-6) & (time lt 90e-6)
+let in_frame_end = (time gt 100.4e-6) & (time lt 102e-6)
+let in_reset     = time gt 104e-6
+let worst_frame_8   = 0
+let worst_frame_end = 0
+let worst_reset     = 0
+set worst_frame_8_device   = none
+set worst_frame_end_device = none
+set worst_reset_device     = none
 
 * gate, drain and source of every device, in the order of the netlists
-set gates   = ( sample sample hold hold late late late hold hold late gate gate lift vdda late vss gate hold_late hold gate top_gate sample vss start gate boot_top vdda hold gnd_en )
-set drains  = ( hold hold late late hold_late hold_late nor_mid start start start switch_mid out switch_mid hold_late lift lift boot_bottom boot_bottom boot_bottom boot_top gate pullup_mid top_gate top_gate top_gate gate stack_upper stack_lower top )
-set sources = ( vdda vss vdda vss vdda vss vdda nor_mid vss vss in switch_mid switch_mid lift vss vss in vss vss vdda boot_top vdda pullup_mid vss boot_bottom stack_upper stack_lower vss vss )
-set devices = ( hold_p hold_n late_p late_n delay_p delay_n nor_p1 nor_p2 nor_n1 nor_n2 switch_in switch_out dummy lift lift_off lift_leak input bottom bottom_early charge top pullup_a pullup_b start follow stack_a stack_b stack_c clamp )
+set gates   = ( sample sample hold hold late late late hold hold late gate gate gate lift vdda late vss gate hold_late hold gate top_gate sample vss start gate boot_top vdda hold gnd_en )
+set drains  = ( hold hold late late hold_late hold_late nor_mid start start start switch_mid switch_inner out switch_mid hold_late lift lift boot_bottom boot_bottom boot_bottom boot_top gate pullup_mid top_gate top_gate top_gate gate stack_upper stack_lower top )
+set sources = ( vdda vss vdda vss vdda vss vdda nor_mid vss vss in switch_mid switch_inner switch_mid lift vss vss in vss vss vdda boot_top vdda pullup_mid vss boot_bottom stack_upper stack_lower vss vss )
+set devices = ( hold_p hold_n late_p late_n delay_p delay_n nor_p1 nor_p2 nor_n1 nor_n2 switch_in switch_middle switch_out dummy lift lift_off lift_leak input bottom bottom_early charge top pullup_a pullup_b start follow stack_a stack_b stack_c clamp )
 set worst_device = none
-set worst_moving_device = none
 
 foreach side p n
   let node_vdda   = v(vdda)
@@ -49,7 +65,7 @@ foreach side p n
   let node_in     = v(in{$side})
   let node_out    = v(top{$side})
   let node_top    = v(top{$side})
-  foreach inner hold late hold_late nor_mid start switch_mid lift gate boot_top boot_bottom top_gate pullup_mid stack_upper stack_lower
+  foreach inner hold late hold_late nor_mid start switch_mid switch_inner lift gate boot_top boot_bottom top_gate pullup_mid stack_upper stack_lower
     let node_{$inner} = v(xswitch_{$side}.{$inner})
   end
   let index = 0
@@ -63,12 +79,21 @@ foreach side p n
     let gate_source  = vecmax(gate_source_trace)
     let gate_drain   = vecmax(gate_drain_trace)
     let drain_source = vecmax(drain_source_trace)
-    let moving_largest = vecmax(gate_source_trace*moving)
-    let moving_largest = max(moving_largest, vecmax(gate_drain_trace*moving))
-    let moving_largest = max(moving_largest, vecmax(drain_source_trace*moving))
-    if moving_largest > worst_moving
-      let worst_moving = moving_largest
-      set worst_moving_device = "$side $devices[$&index]"
+    let largest_trace = max(max(gate_source_trace, gate_drain_trace), drain_source_trace)
+    let part_largest = vecmax(largest_trace*in_frame_8)
+    if part_largest > worst_frame_8
+      let worst_frame_8 = part_largest
+      set worst_frame_8_device = "$side $devices[$&index]"
+    end
+    let part_largest = vecmax(largest_trace*in_frame_end)
+    if part_largest > worst_frame_end
+      let worst_frame_end = part_largest
+      set worst_frame_end_device = "$side $devices[$&index]"
+    end
+    let part_largest = vecmax(largest_trace*in_reset)
+    if part_largest > worst_reset
+      let worst_reset = part_largest
+      set worst_reset_device = "$side $devices[$&index]"
     end
     if gate_source > worst
       let worst = gate_source
@@ -85,16 +110,45 @@ foreach side p n
   end
 end
 
+* dummy on switch_mid, stressed when lift is held weakly
+let dummy_worst = 0
+foreach side p n
+  let dummy_worst = max(dummy_worst, vecmax(abs(v(xswitch_{$side}.lift) - v(xswitch_{$side}.switch_mid))))
+end
+
+* ------------------------------------------------------------------------------
+* Control lines
+* ------------------------------------------------------------------------------
+
+* SAMPLE, TOPGND and the comparator clock beyond either rail, the kit cells'
+* own overshoot on the 0.1 ns edges
+let control_beyond = 0
+foreach line sample gnd_en clk
+  let beyond = max(vecmax(v({$line}) - v(vdda)), vecmax(-v({$line})))
+  echo "$line beyond a rail: $&beyond V"
+  let control_beyond = max(control_beyond, beyond)
+end
+
 * A stress run that stopped early would understate the figure, so none is
 * printed then.
-if finish > 89.9e-6
-  let over_vdda = worst - vecmax(v(vdda))
+if finish > 105.5e-6
+  let top = vecmax(v(vdda))
+  let over_vdda = worst - top
   echo "max_device_v = $&worst"
   echo "device_over_vdda_v = $&over_vdda"
   echo "largest: $worst_device"
-  let moving_over_vdda = worst_moving - vecmax(v(vdda))
-  echo "moving_hold_over_vdda_v = $&moving_over_vdda"
-  echo "largest in frame 8: $worst_moving_device"
+  let part_over = worst_frame_8 - top
+  echo "moving_hold_over_vdda_v = $&part_over"
+  echo "largest in frame 8: $worst_frame_8_device"
+  let part_over = worst_frame_end - top
+  echo "frame_end_over_vdda_v = $&part_over"
+  echo "largest at the frame end: $worst_frame_end_device"
+  let part_over = worst_reset - top
+  echo "reset_over_vdda_v = $&part_over"
+  echo "largest after the reset: $worst_reset_device"
+  let part_over = dummy_worst - top
+  echo "dummy_over_vdda_v = $&part_over"
+  echo "control_beyond_rail_v = $&control_beyond"
 else
   echo "stress run stopped at $&finish s"
 end

@@ -533,3 +533,196 @@ raised the peak DNL at typical to 1.01 LSB and the ramp DNL error to 0.62
 LSB. The model testbench's window search had to span the whole input range
 for that fault, because the smaller units raise the gain by about a fifth
 and moved the codes beyond the first 16 LSB search.
+
+21 The sampling switch's own hold leak
+======================================
+
+With the clamp taken out of a copy of the hold-error deck, the series pair
+alone gave 0.235 LSB at fast_hot, in the full-scale case, against an aim of
+0.07 LSB for the switch. The 0.143 LSB given in section 8 for the same
+measurement was not reproduced on the committed pair. A conversion only
+lowers the plates, so the leak always runs from the input into a plate below
+it, and nearly all of it flows while that plate is within 0.1 V of ground,
+where the plate-side device has no negative Vgs. With 1 V across at fast_hot
+the pair leaked 372 pA into a plate at 0 V, 98 pA at 50 mV and 26 pA at
+0.1 V (operating points). The width of the plate-side device therefore sets
+the leak, and a third device lowers it further. The candidates are listed in
+the following table, with the hold error from block runs at fast_hot with
+the clamp taken out and the on-resistance from operating points at slow_cold
+over inputs of 0 to 1 V, with the gate at the input plus 0.93 VDDA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices in series, input side first
+     - Hold error, switch alone
+     - Ron at slow_cold
+   * - 1 and 1 um (previous pair)
+     - 0.235 LSB
+     - 2.1 to 3.2 kOhm
+   * - 1 and 0.3 um
+     - 0.089 LSB
+     - 4.8 to 7.8 kOhm
+   * - 1, 1 and 1 um
+     - 0.091 LSB
+     - 3.1 to 4.7 kOhm
+   * - 1, 1 and 0.5 um (chosen)
+     - 0.060 LSB
+     - 4.3 to 6.7 kOhm
+   * - 1, 0.7 and 0.5 um
+     - 0.055 LSB
+     - 4.8 to 7.6 kOhm
+   * - 1, 1 and 0.3 um
+     - 0.046 LSB
+     - 5.9 to 9.4 kOhm
+   * - 1, 0.5 and 0.3 um
+     - 0.040 LSB
+     - 7.1 to 11.4 kOhm
+   * - 1, 0.5, 0.5 and 0.5 um
+     - 0.033 LSB
+     - 7.8 to 12.3 kOhm
+
+A gate held below ground in hold was tried on the pair with an ideal source
+in a block run. It gave 0.102 LSB at -40 mV and 0.062 LSB at -60 mV, while
+the device-voltage rule leaves 0.08 V below ground at a 1.08 V supply, so a
+negative gate alone would not reach the aim with room. The three devices
+with a 0.5 um plate-side device have the least on-resistance that meets the
+aim with some room. It leaks 150 pA into a plate at 0 V with 1 V across
+at fast_hot, 40 pA at 50 mV and 10 pA at 0.1 V. The changes brought the
+following failures, all fixed.
+
+* Twice the on-resistance let the plate lag the boosted gate after SAMPLE
+  rose onto a 1.1 V input from a -0.1 V sample, and at slow_cold the
+  plate-side device saw 0.201 V over VDDA from gate to plate. A 50 um long
+  XMinput brought that case inside the limit, but its larger gate lowered
+  the boost (gate minus input 0.89 V against 0.95 V) and kicked the input
+  node harder as SAMPLE rose, so that XMinput itself reached 0.094 V over.
+  About 100 kOhm of rppd in series with XMinput changed little (0.192 V). A 0.1 pF MIM capacitor from boot_bottom to ground (XCbottom)
+  slows the boost without loading the gate, 0.069 V. A 12 um square in its
+  place kept boot_bottom high at the hold edge while the stack pulled the
+  gate down, and XMstack_a saw 0.356 V over VDDA.
+* The falling gate drags the new inner node (switch_inner) to about ground,
+  so a 1.1 V sample puts 1.13 V across XMswitch_out. The smallest MIM
+  capacitor on that node held it higher but raised the hold error to
+  0.115 LSB (0.074 LSB with the capacitor to the plate), because its charge
+  leaks into a plate near ground at 85 C. It was dropped.
+
+The figures of the chosen switch are given in the following table. The
+sampling benches ran with the new fixture of section 22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Previous pair
+     - Three devices
+     - Run
+   * - hold error, clamp taken out
+     - 0.235 LSB
+     - 0.060 LSB
+     - hold-error deck without top_ground, fast_hot
+   * - hold_error, clamp in
+     - 5.33 LSB
+     - 5.35 LSB
+     - hold_error, fast_hot
+   * - sampling_sfdr
+     - 88.9 dB (fast_hot)
+     - 96.15, 95.16 and 89.36 dB
+     - sampling at typical, slow_cold and fast_hot
+   * - sampling_sfdr_nyquist
+     - 95.7 dB
+     - 83.89 dB
+     - sampling_nyquist, slow_cold
+   * - tracking error at the end of the window
+     - not run
+     - within 1 uV of the source, 17 uV at 0.8 us
+     - steps between -0.1 and 1.1 V both ways, slow_cold
+   * - offset and gain error
+     - 2.5 LSB, 1.23% (CI)
+     - -2.5 to 1.5 LSB, 1.12 to 1.23%
+     - offset_gain, 30 samples at typical
+
+The on-resistance costs 12 dB of the near-Nyquist SFDR, mostly in the third
+harmonic, and leaves 16 dB to the row.
+
+22 Stress frames at the frame end, in reset and on the top level's edges
+========================================================================
+
+The stress run now drives every control through the same kit cell as
+virtrim.spice, fed with the bridges' 0.1 ns edges, with one inverter for
+each driver's HI and MID. Two frames were added after frame 8. Both sample
+P at 1.1 V and N at -0.1 V and run the comparator clock from P3. In frame 9
+the P array falls in two decisions and returns to VR at the next P0, from
+the same edge as SAMPLE. In frame 10 a reset at P5 returns it while SAMPLE
+stays low and the clock stops. The bench prints the largest device voltage
+in frame 8, at the frame end and after the reset, the dummy's own worst and
+the largest excursion of SAMPLE, TOPGND and the clock beyond either rail.
+The following failures were met.
+
+* With the kit's buf_4 on SAMPLE and 0.1 ns edges, the cell's own Miller
+  kick put SAMPLE 0.128 V over VDDA as it fell and 0.091 V below ground as
+  it rose, at slow_cold, and XMhold_n carried 0.128 V over VDDA (review case
+  TG6). A buf_1 or buf_2 in its place still gave 0.115 and 0.105 V, because
+  the kick is set by the cell's own output capacitance against its load. A
+  5 um square MIM capacitor (about 38 fF) on SAMPLE and on TOPGND in
+  virtrim.spice holds SAMPLE within 0.041 V of the rails, TOPGND within
+  0.022 V and the clock within 0.063 V. It slows the SAMPLE edge to about
+  0.1 ns.
+* Gear integration stopped with a time step too small at the first rising
+  clock edge of frame 9 at slow_cold. The stress deck now caps the step at
+  1 ns for 30 ns around each rising edge with the step windows of the frame
+  benches.
+* With the ten P drivers switched at once, their break-before-make gap left
+  the whole P array floating, and the gate kick of the VR switches lifted
+  plate and bottom plates together by 70 mV, to 1.173 V at slow_cold. In a
+  conversion the other drivers hold the array, so decision 1 now switches
+  the largest capacitor alone.
+
+The figures from block runs of the new bench are given in the following
+table, with the device that sets each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Largest over VDDA
+     - Device
+     - Frame 8, frame end, reset
+   * - typical
+     - 0.058 V
+     - clamp of top_ground, gate-drain
+     - 0.058, 0.055, 0.000 V
+   * - slow_cold
+     - 0.071 V
+     - XMswitch_out, drain-source
+     - 0.068, 0.067, 0.049 V
+   * - fast_hot
+     - 0.073 V
+     - clamp of top_ground, gate-drain
+     - 0.064, 0.064, 0.000 V
+   * - ss, 1.32 V, -40 C
+     - 0.064 V
+     - XMtop, gate-drain
+     - 0.063, 0.064, 0.000 V
+   * - ff, 1.08 V, 85 C
+     - 0.075 V
+     - XMinput, drain-source
+     - 0.074, 0.075, 0.020 V
+   * - ss, 1.08 V, 85 C
+     - 0.066 V
+     - XMstack_b, drain-source
+     - 0.066, 0.061, 0.020 V
+
+Ten mismatch samples at fast_hot gave 0.072 to 0.076 V, set in every sample
+by top_ground's clamp, and the dummy on switch_mid, whose gate is the weakly
+held lift, reached 0.019 to 0.047 V over VDDA (sigma 10 mV). Five samples at
+ff, 1.08 V, 85 C gave 0.073 to 0.077 V, with the dummy at 0.055 to 0.073 V.
+The lift node therefore keeps 53 mV at fast_hot in the worst of ten samples,
+and no clamp was added to it. The row switch_voltage_mismatch holds five
+samples at fast_hot.
+
+The two frames took the bench from about 20,400 to 38,700 Newton iterations
+a corner, roughly twice its former run time. The comparator clock and its
+step windows are about two thirds of the increase. Relaxing reltol to 1e-3
+saved a further fifth but moved the control-line figure by 6 mV, so it was
+kept at 1e-4.

@@ -338,7 +338,10 @@ are listed below.
      - serious
      - A defined bias on the shared node in hold (SR2) also gives the
        plate-side device a negative gate-source voltage.
-     - hold_error, in the pending list.
+     - hold_error, in the pending list. The switch is now three devices in
+       series with a 0.5 um plate-side device, 0.060 LSB at fast_hot with
+       top_ground taken out of the hold-error deck against 0.235 LSB for
+       the pair (design notes, section 21).
 
 The review found sound: tracking at slow_cold within 1 uV by 0.4 us for steps
 from -0.1 to 1.1 V, SFDR of 99.4 dB at slow_cold and 88.4 dB at fast_hot,
@@ -435,15 +438,17 @@ TG2 ended the attempt, and the single clamp with its gate at ground was kept.
      - serious
      - A HOLD output from sar_ctrl that falls at the end of the last decision,
        357 ns before HI rises, and is low in reset.
-     - Attempt dropped. A stress frame with the comparator clock running
-       and a frame boundary, at slow_cold and ff, 1.08 V, 85 C.
+     - Attempt dropped. Frame 9 of the stress run, with the comparator
+       clock running and a frame boundary, under every switch_voltage row.
+       Built.
    * - TG2
      - Reset during a conversion raises every HI while SAMPLE stays low, so
        the gate stayed at the deep level as the plates returned: 0.247 V over
        VDDA at slow_cold, 0.151 V at typical.
      - serious
      - HOLD low in reset, as in TG1.
-     - Attempt dropped. A stress frame cut by reset.
+     - Attempt dropped. Frame 10 of the stress run, cut by reset at P5.
+       Built.
    * - TG3
      - The long diode drew 0.39 uA a cell at typical and 0.75 uA at
        fast_hot. Analog power rose from 0.66 to 1.65 uW at typical, against
@@ -466,7 +471,9 @@ TG2 ended the attempt, and the single clamp with its gate at ground was kept.
      - minor
      - Clock the comparator in those benches, as the hold-error bench did
        for this attempt.
-     - Attempt dropped.
+     - Attempt dropped. The stress run clocks the comparator in frames 9
+       and 10. The sampling benches still hold it low, because they read
+       the held plates before P3.
    * - TG6
      - With the top level's 0.1 ns edges into small gates, SAMPLE and TOPGND
        overshot to 1.206 V at slow_cold (VDDA 1.08 V), 0.126 V over VDDA on
@@ -475,8 +482,12 @@ TG2 ended the attempt, and the single clamp with its gate at ground was kept.
      - moderate
      - Slow the control edges, or load them, and run the stress frames with
        the top level's edges.
-     - Not built. Listed in the pending list, since it may reach the
-       switches' SAMPLE inputs too.
+     - Fixed. A 5 um square MIM capacitor (about 38 fF) on SAMPLE and on
+       TOPGND in virtrim.spice, and the stress run drives every control
+       through the top level's cells with 0.1 ns edges. At slow_cold SAMPLE
+       stays within 0.041 V of the rails, TOPGND 0.022 V, the clock
+       0.063 V and the buffers' inner nodes 0.062 V (design notes,
+       section 22).
 
 The review found sound: the two kicks put at most 0.032 LSB on a plate and
 0.005 LSB between the plates, the deep level held from -0.276 to -0.261 V
