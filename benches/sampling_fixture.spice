@@ -62,9 +62,8 @@ Vswap    swap    0 PWL(0 0 {swap_at} 0 {swap_at+1n} {stress} {swap_back} {stress
 * Controls, as at the top level
 * ------------------------------------------------------------------------------
 
-* Every control passes the same kit cell as in virtrim.spice, fed with the
-* bridges' 0.1 ns edges, and SAMPLE and TOPGND carry the same capacitors.
-* HI and MID arrive inverted, as from the logic. The corners after each edge
+* SAMPLE passes the same kit cell as in virtrim.spice, fed with the bridges'
+* 0.1 ns edges, and carries the same capacitor. The corners after each edge
 * are breakpoints that hold the time step short while the switches move.
 * With long steps into an edge a Newton iteration can turn NaN, after which
 * the run stops with a time step too small.
@@ -79,121 +78,8 @@ Vsample sample_l 0 PWL(0 0 {rise} 0 {rise+edge} {vdd}
 Xsample_cell sample sample_l vdda 0 sg13g2_buf_4
 Xsample_load sample 0 cap_cmim w=5u l=5u
 
-* Test mode only in the stress run: the top plates are grounded in frames 3
-* and 5, after the N and then the P input has peaked at 1.1 V. The pulse does
-* not repeat, so the low-hold frame keeps its held plates.
-.param ground_on  = {rise+2u}
-.param ground_off = {rise+9u}
-Vground topgnd_l 0 PWL(0 0
-+ {ground_on} 0 {ground_on+edge} {stress*vdd}
-+ {ground_on+1n} {stress*vdd} {ground_on+5n} {stress*vdd} {ground_on+20n} {stress*vdd}
-+ {ground_off} {stress*vdd} {ground_off+edge} 0
-+ {ground_off+1n} 0 {ground_off+5n} 0 {ground_off+20n} 0
-+ {2*frame+ground_on} 0 {2*frame+ground_on+edge} {stress*vdd}
-+ {2*frame+ground_on+1n} {stress*vdd} {2*frame+ground_on+5n} {stress*vdd} {2*frame+ground_on+20n} {stress*vdd}
-+ {2*frame+ground_off} {stress*vdd} {2*frame+ground_off+edge} 0
-+ {2*frame+ground_off+1n} 0 {2*frame+ground_off+5n} 0 {2*frame+ground_off+20n} 0) td={3*frame}
-Xground_cell gnd_en topgnd_l vdda 0 sg13g2_buf_2
-Xground_load gnd_en 0 cap_cmim w=5u l=5u
-
-* Every bottom plate holds VR, except in the stress run's test frames and
-* its last two frames. In the test frames the N array in frame 3, and the P
-* array in frame 5, takes the largest test pattern as the controller applies
-* it: every bottom plate falls to VBETA half a period after TOPGND rises, goes
-* on to ground half a period later, and is back at VR half a period after
-* TOPGND falls. The plate then dips below ground while its input still sits
-* near 1.1 V.
-*
-* Frames 9 and 10 sample P at 1.1 V and N at -0.1 V, and the comparator
-* clock runs from P3, so any circuit driven by it reaches its deepest state.
-* Decision 1 drops the largest P capacitor and decision 2 the other nine,
-* which leaves the plate where a conversion of this input ends. In frame 9
-* the P array returns to VR at the start of the next P0, from the same edge
-* as SAMPLE. In frame 10 a reset at P5 returns it while SAMPLE stays low and
-* the clock stops. The largest capacitor switches on its own because ten
-* drivers at once leave the whole P array floating in their break-before-make
-* gap, where the gate kick of the VR switches lifted it by 70 mV.
-.param entry  = {rise+2u+period/2}
-.param settle = {entry+period/2}
-.param leave  = {rise+9u+period/2}
-.param decide = {rise+3.5*period}
-.param reset  = {10*frame+rise+5*period}
-Vhin hin_l 0 PWL(0 0
-+ {3*frame+entry} 0 {3*frame+entry+edge} {stress*vdd}
-+ {3*frame+leave} {stress*vdd} {3*frame+leave+edge} 0)
-Vmidn midn_l 0 PWL(0 0 1u {vdd}
-+ {3*frame+entry} {vdd} {3*frame+entry+edge} {(1-stress)*vdd}
-+ {3*frame+settle} {(1-stress)*vdd} {3*frame+settle+edge} {vdd})
-Vhip9 hip9_l 0 PWL(0 0
-+ {5*frame+entry} 0 {5*frame+entry+edge} {stress*vdd} {5*frame+leave} {stress*vdd} {5*frame+leave+edge} 0
-+ {9*frame+decide} 0 {9*frame+decide+edge} {stress*vdd}
-+ {10*frame+rise} {stress*vdd} {10*frame+rise+edge} 0 {10*frame+rise+1n} 0 {10*frame+rise+5n} 0 {10*frame+rise+20n} 0
-+ {10*frame+decide} 0 {10*frame+decide+edge} {stress*vdd}
-+ {reset} {stress*vdd} {reset+edge} 0 {reset+1n} 0 {reset+5n} 0 {reset+20n} 0)
-Vhip_rest hip_rest_l 0 PWL(0 0
-+ {5*frame+entry} 0 {5*frame+entry+edge} {stress*vdd} {5*frame+leave} {stress*vdd} {5*frame+leave+edge} 0
-+ {9*frame+decide+period} 0 {9*frame+decide+period+edge} {stress*vdd}
-+ {10*frame+rise} {stress*vdd} {10*frame+rise+edge} 0 {10*frame+rise+1n} 0 {10*frame+rise+5n} 0 {10*frame+rise+20n} 0
-+ {10*frame+decide+period} 0 {10*frame+decide+period+edge} {stress*vdd}
-+ {reset} {stress*vdd} {reset+edge} 0 {reset+1n} 0 {reset+5n} 0 {reset+20n} 0)
-Vmidp midp_l 0 PWL(0 0 1u {vdd}
-+ {5*frame+entry} {vdd} {5*frame+entry+edge} {(1-stress)*vdd}
-+ {5*frame+settle} {(1-stress)*vdd} {5*frame+settle+edge} {vdd})
-
-Xhip_cell9   hip9   hip9_l      vdda 0 sg13g2_inv_1
-Xhip_cell8   hip8   hip_rest_l  vdda 0 sg13g2_inv_1
-Xhip_cell7   hip7   hip_rest_l  vdda 0 sg13g2_inv_1
-Xhip_cell6   hip6   hip_rest_l  vdda 0 sg13g2_inv_1
-Xhip_cell5   hip5   hip_rest_l  vdda 0 sg13g2_inv_1
-Xhip_cell4   hip4   hip_rest_l  vdda 0 sg13g2_inv_1
-Xhip_cell3   hip3   hip_rest_l  vdda 0 sg13g2_inv_1
-Xhip_cell2   hip2   hip_rest_l  vdda 0 sg13g2_inv_1
-Xhip_cell1   hip1   hip_rest_l  vdda 0 sg13g2_inv_1
-Xhip_cell0   hip0   hip_rest_l  vdda 0 sg13g2_inv_1
-Xmidp_cell9  midp9  midp_l      vdda 0 sg13g2_inv_1
-Xmidp_cell8  midp8  midp_l      vdda 0 sg13g2_inv_1
-Xmidp_cell7  midp7  midp_l      vdda 0 sg13g2_inv_1
-Xmidp_cell6  midp6  midp_l      vdda 0 sg13g2_inv_1
-Xmidp_cell5  midp5  midp_l      vdda 0 sg13g2_inv_1
-Xmidp_cell4  midp4  midp_l      vdda 0 sg13g2_inv_1
-Xmidp_cell3  midp3  midp_l      vdda 0 sg13g2_inv_1
-Xmidp_cell2  midp2  midp_l      vdda 0 sg13g2_inv_1
-Xmidp_cell1  midp1  midp_l      vdda 0 sg13g2_inv_1
-Xmidp_cell0  midp0  midp_l      vdda 0 sg13g2_inv_1
-Xhin_cell9   hin9   hin_l       vdda 0 sg13g2_inv_1
-Xhin_cell8   hin8   hin_l       vdda 0 sg13g2_inv_1
-Xhin_cell7   hin7   hin_l       vdda 0 sg13g2_inv_1
-Xhin_cell6   hin6   hin_l       vdda 0 sg13g2_inv_1
-Xhin_cell5   hin5   hin_l       vdda 0 sg13g2_inv_1
-Xhin_cell4   hin4   hin_l       vdda 0 sg13g2_inv_1
-Xhin_cell3   hin3   hin_l       vdda 0 sg13g2_inv_1
-Xhin_cell2   hin2   hin_l       vdda 0 sg13g2_inv_1
-Xhin_cell1   hin1   hin_l       vdda 0 sg13g2_inv_1
-Xhin_cell0   hin0   hin_l       vdda 0 sg13g2_inv_1
-Xmidn_cell9  midn9  midn_l      vdda 0 sg13g2_inv_1
-Xmidn_cell8  midn8  midn_l      vdda 0 sg13g2_inv_1
-Xmidn_cell7  midn7  midn_l      vdda 0 sg13g2_inv_1
-Xmidn_cell6  midn6  midn_l      vdda 0 sg13g2_inv_1
-Xmidn_cell5  midn5  midn_l      vdda 0 sg13g2_inv_1
-Xmidn_cell4  midn4  midn_l      vdda 0 sg13g2_inv_1
-Xmidn_cell3  midn3  midn_l      vdda 0 sg13g2_inv_1
-Xmidn_cell2  midn2  midn_l      vdda 0 sg13g2_inv_1
-Xmidn_cell1  midn1  midn_l      vdda 0 sg13g2_inv_1
-Xmidn_cell0  midn0  midn_l      vdda 0 sg13g2_inv_1
-
-* The ladder is on from TOPGND's rise to the return to VR in both test frames.
-Vladder ladder_l 0 PWL(0 0 1u {vdd}
-+ {3*frame+ground_on} {vdd} {3*frame+ground_on+edge} {(1-stress)*vdd}
-+ {3*frame+leave} {(1-stress)*vdd} {3*frame+leave+edge} {vdd}
-+ {5*frame+ground_on} {vdd} {5*frame+ground_on+edge} {(1-stress)*vdd}
-+ {5*frame+leave} {(1-stress)*vdd} {5*frame+leave+edge} {vdd})
-Xladder_cell ladder_en_b ladder_l vdda 0 sg13g2_buf_1
-
-* comparator clock, high in the first half of P3 to P13 in frame 9 and of
-* P3 and P4 in frame 10
-Vclock9  clock_mid 0         PULSE(0 {stress*vdd} {9*frame+rise+3*period} {edge} {edge} {period/2-edge} {period} 11)
-Vclock10 clk_l     clock_mid PULSE(0 {stress*vdd} {10*frame+rise+3*period} {edge} {edge} {period/2-edge} {period} 2)
-Xclock_cell clk clk_l vdda 0 sg13g2_buf_2
+* TOPGND (gnd_en), the comparator clock (clk), LADDER_EN_B and the HI and
+* MID input of every driver are driven by the including deck.
 
 * ------------------------------------------------------------------------------
 * Switches and top-plate loads

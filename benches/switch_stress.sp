@@ -9,11 +9,133 @@ Virtrim switch stress: 10% beyond full scale, test-mode entry, frame end and res
 
 .param stress = 1
 
+* ------------------------------------------------------------------------------
+* Controls, as at the top level
+* ------------------------------------------------------------------------------
+
+* Test mode: the top plates are grounded in frames 3 and 5, after the N and
+* then the P input has peaked at 1.1 V, by one pulse placed twice, in series.
+* It does not repeat, so the low-hold frames keep their held plates.
+.param ground_on  = {rise+2u}
+.param ground_off = {rise+9u}
+.subckt ground_pulse plus minus start=0
+Vpulse plus minus PWL(0 0
++ {ground_on} 0 {ground_on+edge} {vdd}
++ {ground_on+1n} {vdd} {ground_on+5n} {vdd} {ground_on+20n} {vdd}
++ {ground_off} {vdd} {ground_off+edge} 0
++ {ground_off+1n} 0 {ground_off+5n} 0 {ground_off+20n} 0) td={start}
+.ends ground_pulse
+Xground3 topgnd_l  ground_5 ground_pulse start={3*frame}
+Xground5 ground_5  0        ground_pulse start={5*frame}
+Xground_cell gnd_en topgnd_l vdda 0 sg13g2_buf_2
+Xground_load gnd_en 0 cap_cmim w=5u l=5u
+
+* HI and MID arrive inverted, as from the logic, through one kit cell a
+* driver input as at the top level. Every bottom plate holds VR, except in
+* the test frames and the last two frames. In the test frames the N array in
+* frame 3, and the P array in frame 5, takes the largest test pattern as the
+* controller applies it: every bottom plate falls to VBETA half a period after
+* TOPGND rises, goes on to ground half a period later, and is back at VR half
+* a period after TOPGND falls. The plate then dips below ground while its
+* input still sits near 1.1 V.
+*
+* Frames 9 and 10 sample P at 1.1 V and N at -0.1 V, and the comparator
+* clock runs for the two decisions.
+* Decision 1 drops the largest P capacitor and decision 2 the other nine,
+* which leaves the plate where a conversion of this input ends. In frame 9
+* the P array returns to VR at the start of the next P0, from the same edge
+* as SAMPLE. In frame 10 a reset at P5 returns it while SAMPLE stays low and
+* the clock stops. The largest capacitor switches on its own because ten
+* drivers at once leave the whole P array floating in their break-before-make
+* gap, where the gate kick of the VR switches lifted it by 70 mV.
+.param entry  = {rise+2u+period/2}
+.param settle = {entry+period/2}
+.param leave  = {rise+9u+period/2}
+.param decide = {rise+3.5*period}
+.param reset  = {10*frame+rise+5*period}
+Vhin hin_l 0 PWL(0 0
++ {3*frame+entry} 0 {3*frame+entry+edge} {vdd}
++ {3*frame+leave} {vdd} {3*frame+leave+edge} 0)
+Vmidn midn_l 0 PWL(0 0 1u {vdd}
++ {3*frame+entry} {vdd} {3*frame+entry+edge} 0
++ {3*frame+settle} 0 {3*frame+settle+edge} {vdd})
+Vhip9 hip9_l 0 PWL(0 0
++ {5*frame+entry} 0 {5*frame+entry+edge} {vdd} {5*frame+leave} {vdd} {5*frame+leave+edge} 0
++ {9*frame+decide} 0 {9*frame+decide+edge} {vdd}
++ {10*frame+rise} {vdd} {10*frame+rise+edge} 0 {10*frame+rise+1n} 0 {10*frame+rise+5n} 0 {10*frame+rise+20n} 0
++ {10*frame+decide} 0 {10*frame+decide+edge} {vdd}
++ {reset} {vdd} {reset+edge} 0 {reset+1n} 0 {reset+5n} 0 {reset+20n} 0)
+Vhip_rest hip_rest_l 0 PWL(0 0
++ {5*frame+entry} 0 {5*frame+entry+edge} {vdd} {5*frame+leave} {vdd} {5*frame+leave+edge} 0
++ {9*frame+decide+period} 0 {9*frame+decide+period+edge} {vdd}
++ {10*frame+rise} {vdd} {10*frame+rise+edge} 0 {10*frame+rise+1n} 0 {10*frame+rise+5n} 0 {10*frame+rise+20n} 0
++ {10*frame+decide+period} 0 {10*frame+decide+period+edge} {vdd}
++ {reset} {vdd} {reset+edge} 0 {reset+1n} 0 {reset+5n} 0 {reset+20n} 0)
+Vmidp midp_l 0 PWL(0 0 1u {vdd}
++ {5*frame+entry} {vdd} {5*frame+entry+edge} 0
++ {5*frame+settle} 0 {5*frame+settle+edge} {vdd})
+
+Xhip_cell9   hip9   hip9_l      vdda 0 sg13g2_inv_1
+Xhip_cell8   hip8   hip_rest_l  vdda 0 sg13g2_inv_1
+Xhip_cell7   hip7   hip_rest_l  vdda 0 sg13g2_inv_1
+Xhip_cell6   hip6   hip_rest_l  vdda 0 sg13g2_inv_1
+Xhip_cell5   hip5   hip_rest_l  vdda 0 sg13g2_inv_1
+Xhip_cell4   hip4   hip_rest_l  vdda 0 sg13g2_inv_1
+Xhip_cell3   hip3   hip_rest_l  vdda 0 sg13g2_inv_1
+Xhip_cell2   hip2   hip_rest_l  vdda 0 sg13g2_inv_1
+Xhip_cell1   hip1   hip_rest_l  vdda 0 sg13g2_inv_1
+Xhip_cell0   hip0   hip_rest_l  vdda 0 sg13g2_inv_1
+Xmidp_cell9  midp9  midp_l      vdda 0 sg13g2_inv_1
+Xmidp_cell8  midp8  midp_l      vdda 0 sg13g2_inv_1
+Xmidp_cell7  midp7  midp_l      vdda 0 sg13g2_inv_1
+Xmidp_cell6  midp6  midp_l      vdda 0 sg13g2_inv_1
+Xmidp_cell5  midp5  midp_l      vdda 0 sg13g2_inv_1
+Xmidp_cell4  midp4  midp_l      vdda 0 sg13g2_inv_1
+Xmidp_cell3  midp3  midp_l      vdda 0 sg13g2_inv_1
+Xmidp_cell2  midp2  midp_l      vdda 0 sg13g2_inv_1
+Xmidp_cell1  midp1  midp_l      vdda 0 sg13g2_inv_1
+Xmidp_cell0  midp0  midp_l      vdda 0 sg13g2_inv_1
+Xhin_cell9   hin9   hin_l       vdda 0 sg13g2_inv_1
+Xhin_cell8   hin8   hin_l       vdda 0 sg13g2_inv_1
+Xhin_cell7   hin7   hin_l       vdda 0 sg13g2_inv_1
+Xhin_cell6   hin6   hin_l       vdda 0 sg13g2_inv_1
+Xhin_cell5   hin5   hin_l       vdda 0 sg13g2_inv_1
+Xhin_cell4   hin4   hin_l       vdda 0 sg13g2_inv_1
+Xhin_cell3   hin3   hin_l       vdda 0 sg13g2_inv_1
+Xhin_cell2   hin2   hin_l       vdda 0 sg13g2_inv_1
+Xhin_cell1   hin1   hin_l       vdda 0 sg13g2_inv_1
+Xhin_cell0   hin0   hin_l       vdda 0 sg13g2_inv_1
+Xmidn_cell9  midn9  midn_l      vdda 0 sg13g2_inv_1
+Xmidn_cell8  midn8  midn_l      vdda 0 sg13g2_inv_1
+Xmidn_cell7  midn7  midn_l      vdda 0 sg13g2_inv_1
+Xmidn_cell6  midn6  midn_l      vdda 0 sg13g2_inv_1
+Xmidn_cell5  midn5  midn_l      vdda 0 sg13g2_inv_1
+Xmidn_cell4  midn4  midn_l      vdda 0 sg13g2_inv_1
+Xmidn_cell3  midn3  midn_l      vdda 0 sg13g2_inv_1
+Xmidn_cell2  midn2  midn_l      vdda 0 sg13g2_inv_1
+Xmidn_cell1  midn1  midn_l      vdda 0 sg13g2_inv_1
+Xmidn_cell0  midn0  midn_l      vdda 0 sg13g2_inv_1
+
+* The ladder is on from TOPGND's rise to the return to VR in both test frames.
+Vladder ladder_l 0 PWL(0 0 1u {vdd}
++ {3*frame+ground_on} {vdd} {3*frame+ground_on+edge} 0
++ {3*frame+leave} 0 {3*frame+leave+edge} {vdd}
++ {5*frame+ground_on} {vdd} {5*frame+ground_on+edge} 0
++ {5*frame+leave} 0 {5*frame+leave+edge} {vdd})
+Xladder_cell ladder_en_b ladder_l vdda 0 sg13g2_buf_1
+
+* comparator clock, high in the first half of P3 and P4 in frames 9 and 10,
+* the two decisions that the HI patterns take
+Vclock9  clock_mid 0         PULSE(0 {vdd} {9*frame+rise+3*period} {edge} {edge} {period/2-edge} {period} 2)
+Vclock10 clk_l     clock_mid PULSE(0 {vdd} {10*frame+rise+3*period} {edge} {edge} {period/2-edge} {period} 2)
+Xclock_cell clk clk_l vdda 0 sg13g2_buf_2
+
 * Gear integration once stopped with a time step too small at the first
 * rising edge of the comparator clock in frame 9, at slow_cold. Step windows
 * over 30 ns from 5 ns before each rising edge keep it running.
 .param window_step = 2n
-Xwindow step_window start={9*frame+rise+3*period-5n} repeat={period}
+Xwindow3 step_window start={9*frame+rise+3*period-5n} repeat={frame}
+Xwindow4 step_window start={9*frame+rise+4*period-5n} repeat={frame}
 .include $ROOT/benches/step_windows.spice
 
 .save v(vdda) v(inp) v(inn) v(topp) v(topn) v(sample) v(gnd_en) v(clk)
@@ -36,7 +158,7 @@ set num_threads=1
 * Device voltages, 10% beyond full scale
 * ------------------------------------------------------------------------------
 
-tran 10u 105.6u 0 20n uic
+tran 10u 105.6u 0 50n uic
 let finish = time[length(time)-1]
 let worst = 0
 let zero = 0*v(vdda)
