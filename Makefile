@@ -137,9 +137,13 @@ unit:
 converter: cosim layout model
 	signoff sim signoff/virtrim.toml converter --corner typical
 
+# Two runs at a time, as on a two-core machine. More at once on this kind of
+# machine inflates every run's CPU time by up to half, through shared caches.
+SIGNOFF_JOBS ?= 2
+
 signoff: cosim layout model
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  signoff run $$config -j $(SIGNOFF_JOBS) || status=1; \
 	done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
