@@ -501,3 +501,112 @@ in test mode with the plate dipping to -0.041 V at worst, and inside the hold
 every device of the cell stayed within VDDA + 0.078 V. It did not run the
 hold-error, carry, sampling or converter benches with the cell, the crossings
 other than ff, 1.08 V, 85 C, supply order or mismatch.
+
+7 Review of the corners, drawn core, model and calibration
+==========================================================
+
+The converter after the corners, the drawn core and the model was reviewed
+by a clean-clone CI run, by converter runs at DC levels outside the eight of
+the function rows (typical and fast_hot, drawn cells extracted), by model runs
+with planted capacitor errors after the MisA and MisB configurations of the
+reference paper (A Low-Cost Stimulus Design for Linearity Test in SAR ADCs,
+section 4.2), by reading the netlists, model and
+benches, and by DRC, LVS mutations and extraction of the drawn cells. The
+findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - CR1
+     - Planted weight errors that the redundancy leaves recoverable are not
+       corrected. At typical, -1 unit on the 256-unit group calibrates in 20
+       of 20 draws and mends codes 511 and 512 but leaves 0.73 to 0.92 LSB
+       of DNL at other codes; +1 unit fails 7 of 20; -2 units on it and
+       +-1 or +-2 units on the 64-unit group fail all 20. The failed windows
+       end with the fine ramp at its last step, and a code with no hits ends
+       the window.
+     - serious
+     - A stated correction range, windows whose ramp goes on across coarse
+       levels, a code of zero width taken as a measurement, and the cause
+       of the moves at other codes found.
+     - Not yet. Planted-weight cases in make model-cases and a table in the
+       datasheet come with the calibration's correction range.
+   * - CR2
+     - A failed calibration passes every row, because nominal weights are
+       loaded and natural mismatch already meets the DNL row. The planted
+       ladder slip fails all 100 calibrations and no row catches it.
+     - serious
+     - A row on failed calibrations and a short ladder row on VBETA.
+     - Not yet, with the calibration's correction range. The ladder slip
+       stays a listed miss in the pending list.
+   * - CR3
+     - CI used 229 to 250 CPU-minutes, 115 to 125 minutes on a two-core
+       machine against CI's 120.
+     - serious
+     - Step windows at the decision edges only, 2 ns apart, a 50 ns step
+       limit, one capacitor a cdac group, a shorter comparator offset run,
+       and two sign-off runs at a time (design notes, section 21).
+     - Clean-clone CI CPU time, in the document Virtrim bench run times.
+       RESULT_CR3
+   * - CR4
+     - The controller is 5,091 cells at synthesis and 101 to 151 uW by the
+       flow's default activity, 150 times the 0.67 uW analog core.
+     - serious
+     - A smaller controller, the calibration engine idle and clock-gated
+       outside calibration, and logic power from simulated activity.
+     - Not yet, with the small controller.
+   * - CR5
+     - The model applies one nominal offset-against-common-mode table to
+       all 100 draws, while the transistor bench shows up to 0.375 mV of
+       shift across 30 samples.
+     - moderate
+     - Draw each comparator's shift per draw from the transistor spread.
+     - Not yet, with the calibration's correction range.
+   * - CR6
+     - The model bench's reference ramp spans 5 LSB, so a wider window reads
+       a false 3 LSB ramp error, and at fast_hot an 8 LSB offset stops the
+       bench in its own reference search.
+     - moderate
+     - A reference that covers any window the engine can meet.
+     - Not yet, with the calibration's correction range.
+   * - CR7
+     - In the comparator layout the inputs are routed differently (inn beside
+       clk, 0.29 against 0.20 fF), the di and out pairs sit on adjacent
+       tracks (4.3 and 4.1 fF mutual), clk kicks set by 94 to 107 mV, dec and
+       decb differ by 23%, the PMOS latch pair has no dummies, and the driver
+       row is drawn but never checked.
+     - moderate
+     - Route the inputs alike and shield them from clk, a ground track
+       between each pair, a mirrored output latch, and a checked driver row
+       or none.
+     - Not yet. Listed in the pending list.
+   * - CR8
+     - The noise bench ended the integration where an output crossed
+       0.9 VDDA, so out-node wiring lengthened it.
+     - minor
+     - The integration ends at the latch's onset, 2% below VDDA (design
+       notes, section 22).
+     - comparator_noise on the extracted comparator at every corner, and
+       the same bench with --schematic outside CI: 218 uV extracted and
+       243 uV schematic at typical.
+   * - CR9
+     - The sampling switch's lift node is held by leakage at 85 C, which
+       set the 27 mV margin of switch_voltage, and switch_stress never ran
+       with mismatch.
+     - moderate
+     - Mismatch samples of the stress run at fast_hot.
+     - switch_voltage_mismatch, five samples at fast_hot. RESULT_CR9
+   * - CR10
+     - analog_power counts VDDA and VR, while the buf_4 on SAMPLE and the
+       forty inverters at the drivers' gates run on VDDD and were counted
+       nowhere.
+     - minor
+     - The power bench measures VDDD apart, with the next stage's loads on
+       their own supply, and the datasheet gives both figures.
+     - power bench, figure interface_uw. RESULT_CR10
