@@ -153,6 +153,12 @@ Xwire    top 0 cparasitic c=25f
 Vbias    bias     0        dc 0.25
 Rbias    bias     top      10meg
 
+* top_ground's level, restore and partner have no DC path but leakage, so at
+* -40 C the operating point fell to ngspice's transient fallback, which stopped
+* with the top 0.16 V off its bias. A 1e15 Ohm shunt on every node gives each
+* a DC path and moves the top by less than 0.1 mV against 10 MOhm.
+.option rshunt=1e15
+
 * one unit alone for its absolute value
 Vunit    unit     0        dc 0 ac 1
 XCunit   unit 0 cap_cmim w={width} l={length}
