@@ -1056,3 +1056,20 @@ a corner, roughly twice its former run time. The comparator clock and its
 step windows are about two thirds of the increase. Relaxing reltol to 1e-3
 saved a further fifth but moved the control-line figure by 6 mV, so it was
 kept at 1e-4.
+
+26 The model's plate bias wandered at slow_cold
+===============================================
+
+After the clamp gate below ground came in, the model bench stopped at
+slow_cold, because its top-plate parasitic run read the plate at 0.56 to
+0.66 V against a bias of 0 to 0.5 V through 10 MOhm. The converter bench
+stopped with it, since it takes the same block runs for its model. The
+level, restore and partner nodes of top_ground are held only by junctions
+and channels that are off, so at -40 C the DC operating point did not
+converge, and ngspice's transient fallback stopped long before the
+10 MOhm bias had charged the plate. That run now puts 1e15 Ohm from every
+node to ground, which gives each a DC path. The plate then sits within
+0.1 mV of its bias at each of the three levels, and the model bench passed
+at slow_cold with a peak DNL after calibration of 0.176 LSB, a ramp DNL
+error of 0.202 LSB and an ENOB of 9.88 bits (signoff sim, model bench,
+slow_cold, commit 40e17d7).
