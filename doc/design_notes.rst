@@ -1073,3 +1073,16 @@ node to ground, which gives each a DC path. The plate then sits within
 at slow_cold with a peak DNL after calibration of 0.176 LSB, a ramp DNL
 error of 0.202 LSB and an ENOB of 9.88 bits (signoff sim, model bench,
 slow_cold, commit 40e17d7).
+
+27 The sampling run stopped at slow_cold
+========================================
+
+After the static controls of the sampling run moved to one kit cell a side,
+its 128-frame run at slow_cold stopped 1.1 ms in, in the middle of a hold,
+with a time step too small at node vr (clean-clone CI run of commit
+40e17d7). The typical and fast_hot runs and the 32-frame run at slow_cold
+finished. A 1e12 Ohm shunt on every node made it stop during the supply ramp
+instead. With the step limit halved to 0.5 us the run finished at 95.88 dB,
+in 326 s of CPU, against 315 s for the failing run up to its stop, and the
+32-frame run at slow_cold read 83.75 dB against 83.61 dB before (block runs
+outside CI).
