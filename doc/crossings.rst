@@ -134,3 +134,10 @@ ss, 1.32 V, -40 C, and both rows left the pending list. The hold-error and carry
 the top_ground leak that the fast_hot rows already list. The ladder's off
 current rose to 1.1 nA at ff, 1.08 V, 85 C, where LADDER_EN_B drives the
 power gate only 0.08 V above VR, and stays within its 10 nA.
+
+The hold-error and carry figures above predate the clamp gate below ground
+and the three-device sampling switch, and the sweep was not run again. One
+hold_error run at ff, 1.08 V, 85 C with the new clamp and the former switch
+read 2.05 LSB, because the device-voltage rule lets the clamp gate reach only
+-0.044 V at that supply (Virtrim design notes, section 23). It stands in the
+pending list as hold_error_low_supply_hot.

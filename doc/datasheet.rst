@@ -138,11 +138,13 @@ fast_hot (ff, 1.32 V, 85 C, passives bcs).
 4 Electrical characteristics
 ============================
 
-The figures below come from the clean-clone CI run of commit a658c06
+The figures below come from the clean-clone CI run of commit 40e17d7
 (`signoff run` on signoff/virtrim.toml), over the three corners, or over the
 30 mismatch samples at typical where stated. The model figures are the worst
 of 100 seeded draws at each corner. Min and max are over the corners or
-samples; typ is the typical corner without mismatch.
+samples; typ is the typical corner without mismatch. The SFDR at slow_cold
+(95.9 dB) comes from a block run of commit 8abe41a, because the CI run
+stopped there before the step limit was halved.
 
 .. list-table::
    :header-rows: 1
@@ -167,14 +169,14 @@ samples; typ is the typical corner without mismatch.
      -
    * - INL of eight DC levels, before calibration
      - 0.43
-     - 0.43
-     - 0.86
+     - 0.57
+     - 0.57
      - LSB
      - transistors
    * - Offset (30 samples)
-     - -2.5
+     - -3.5
      -
-     - 2.5
+     - 1.5
      - LSB
      - transistors
    * - Gain error (30 samples)
@@ -184,55 +186,76 @@ samples; typ is the typical corner without mismatch.
      - %
      - transistors
    * - Comparator noise, .noise estimate
-     - 135
-     - 203
-     - 296
+     - 140
+     - 218
+     - 345
      - uV rms
      - transistors (extracted comparator)
    * - SFDR, 10 kHz full-scale sine, 128 samples
-     - 88.9
-     - 104.0
-     - 104.0
+     - 83.2
+     - 96.1
+     - 96.1
      - dB
      - transistors (switch and arrays)
+   * - SFDR, 46.9 kHz sine, 32 samples, slow_cold
+     - 83.6
+     -
+     -
+     - dB
+     - transistors (switch and arrays)
+   * - Hold error over a conversion
+     - 0.006
+     - 0.008
+     - 0.062
+     - LSB
+     - transistors
    * - Peak DNL after calibration
-     - 0.17
-     - 0.20
-     - 1.0
+     - 0.18
+     - 0.21
+     - 0.26
      - LSB
      - model
    * - Ramp DNL error, peak to peak
-     - 0.23
-     - 0.23
-     - 0.69
+     - 0.20
+     - 0.25
+     - 0.51
      - LSB
      - model
    * - ENOB after calibration
-     - 9.10
-     - 9.83
-     - 9.87
+     - 9.69
+     - 9.81
+     - 9.88
      - bits
      - model
    * - Model against transistors, eight DC levels
-     - 1
-     - 1
-     - 1
+     - 0
+     - 0
+     - 0
      - LSB
      - model and transistors
-   * - Analog power, 100 kS/s, calibration off
+   * - Analog power (VDDA and VR), 100 kS/s, calibration off
      -
-     - 0.67
+     - 0.69
+     -
+     - uW
+     - transistors
+   * - Interface cells on VDDD, 100 kS/s
+     -
+     - 0.097
      -
      - uW
      - transistors
 
-The fast_hot corner misses the specification's peak DNL after calibration
-(0.5 LSB) and the ramp DNL error (0.4 LSB). At 85 C the held top plates leak
-up to 4.7 nA, mostly through top_ground's off clamp, which moves the codes
-near the mid-scale carry by up to 2 LSB before calibration and, in some
-draws, makes the calibration fail. The same leak fails the hold error and
-carry step rows of the transistor runs. These rows stand open in
-signoff/pending with their figures.
+The fast_hot corner misses the specification's ramp DNL error (0.4 LSB).
+The comparator's noise there, 345 uV, is more than four conversions a ramp
+step can average. The same draws read 0.18 LSB with the noise taken out and
+0.44 LSB at 296 uV (model, outside CI). The row stands open in
+signoff/pending with its figure. The held plates leak up to 0.17 nA at
+fast_hot, and the hold error and carry rows are met at every corner.
+
+The interface cells on VDDD (the buffers on SAMPLE and the controls and the
+inverters at the drivers' gates) are counted apart from the analog power,
+with the next logic stage on its own supply.
 
 5 Frame timing
 ==============
@@ -329,19 +352,22 @@ following table.
      - 0.650
 
 Four conversions a ramp step keep the ramp DNL error within 0.4 LSB only for
-comparator noise up to about 0.35 mV, against 135 to 296 uV measured.
+comparator noise below about 0.3 mV (0.44 LSB at 296 uV in 100 draws at
+fast_hot), against 140 to 345 uV measured on the extracted comparator, so
+fast_hot misses (section 4).
 
 7 Power and figure of merit
 ===========================
 
-The analog power is 0.67 uW at 100 kS/s at typical, reference charge
-included, from the power bench (transistors, calibration off). The logic
+The analog power is 0.69 uW at 100 kS/s at typical, reference charge
+included, and the interface cells draw 0.097 uW from VDDD, both from the
+power bench (transistors, calibration off, commit 40e17d7). The logic
 draws 151 uW by the flow's power report of the routed controller
 at its fast library corner (1.32 V) with the timer's default switching
 activity, which is an estimate and not a simulation of the converter's
-activity. With the typical ENOB of 9.83 bits from the model, the
-Walden figure of merit P / (2^ENOB fs) is 7.3 fJ a conversion step
-for the analog power alone and 1.67 pJ with the logic power added.
+activity. With the typical ENOB of 9.81 bits from the model, the
+Walden figure of merit P / (2^ENOB fs) is 7.7 fJ a conversion step
+for the analog power alone and 1.69 pJ with the logic power added.
 
 The controller takes 5,712 cells on a core of 239,441 um2 in
 sg13g2_stdcell, routed with no violation, with a worst setup slack of

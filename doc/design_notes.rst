@@ -625,6 +625,19 @@ the comparator decided the first low and the second high. The level therefore
 sits within the frame benches' numerical error of a transition, and
 dc_levels_inl at typical moves between 0.43 and 0.86 LSB with it.
 
+The clean-clone CI run of commit 40e17d7, on two cores with two sign-off
+runs at a time, used 191 CPU-minutes, so the 150 aimed at is still missed.
+Three attempts are recorded. The first, above, cut the frame benches' time
+points and the arrays' devices. The second ran two sign-off runs at a time
+and gave the sampling runs one drive cell a side and the stress run its own
+short drive. The third profiled the model, whose 100 draws a corner run six
+times with the planted capacitor fault. Its time is spent in Verilator's
+scheduling of the controller's two clock edges and of the event-driven real
+signals, not in arithmetic, so compiler options did not move it. A faster
+evaluation with identical outputs was started and is not in this commit.
+Shunting top_ground's floating nodes did not shorten the slow_cold leak run
+(2,600 iterations either way). The CI time stands in the pending list.
+
 22 The noise bench's integration time grew with out-node wiring
 ===============================================================
 

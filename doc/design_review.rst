@@ -510,9 +510,8 @@ by a clean-clone CI run, by converter runs at DC levels outside the eight of
 the function rows (typical and fast_hot, drawn cells extracted), by model runs
 with planted capacitor errors after the MisA and MisB configurations of the
 reference paper (A Low-Cost Stimulus Design for Linearity Test in SAR ADCs,
-section 4.2), by reading the netlists, model and
-benches, and by DRC, LVS mutations and extraction of the drawn cells. The
-findings are listed below.
+section 4.2), by reading the netlists, model and benches, and by DRC, LVS
+mutations and extraction of the drawn cells. The findings are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -553,7 +552,9 @@ findings are listed below.
        limit, one capacitor a cdac group, a shorter comparator offset run,
        and two sign-off runs at a time (design notes, section 21).
      - Clean-clone CI CPU time, in the document Virtrim bench run times.
-       RESULT_CR3
+       Not met: 191 CPU-minutes on commit 40e17d7 against 150, and the
+       converter's slow_cold run took 17.6 minutes on two cores. Listed in
+       the pending list.
    * - CR4
      - The controller is 5,091 cells at synthesis and 101 to 151 uW by the
        flow's default activity, 150 times the 0.67 uW analog core.
@@ -601,7 +602,8 @@ findings are listed below.
        with mismatch.
      - moderate
      - Mismatch samples of the stress run at fast_hot.
-     - switch_voltage_mismatch, five samples at fast_hot. RESULT_CR9
+     - switch_voltage_mismatch, five samples at fast_hot: 0.071 to 0.073 V
+       in the clean-clone run of commit 40e17d7, met.
    * - CR10
      - analog_power counts VDDA and VR, while the buf_4 on SAMPLE and the
        forty inverters at the drivers' gates run on VDDD and were counted
@@ -609,4 +611,5 @@ findings are listed below.
      - minor
      - The power bench measures VDDD apart, with the next stage's loads on
        their own supply, and the datasheet gives both figures.
-     - power bench, figure interface_uw. RESULT_CR10
+     - power bench, figure interface_uw: 0.097 uW on VDDD beside 0.69 uW
+       of analog power at typical in the clean-clone run of commit 40e17d7.

@@ -22,40 +22,41 @@ the capacitor weights. No analog element is trimmed. A 1.0 V reference and a
 
 The figures below come from a clean-clone run of the CI script (`bash
 .ci/run` with an empty HOME, which ends in `signoff run` on
-signoff/core.toml and signoff/virtrim.toml with signoff 1.6c) on 22 December
-2026, on commit a658c06. It took 38 minutes on eight cores. The comparator and
-the twenty drivers are drawn, and every converter-level bench simulates them
-extracted from their layout, with capacitance, while the switches,
-top_ground, arrays and ladder stay schematic with estimated wire loads. In the
-Source column, extracted means that the comparator and drivers came from
-their layouts and every other block from its schematic. The logic runs under
-d_cosim, and the model rows come from the real-number model with the real
-controller, 100 seeded draws a corner, its parameters taken from block runs
-at the same corner. Worst means the worst
+signoff/core.toml and signoff/virtrim.toml with signoff 1.6c) on 23 December
+2026, on commit 40e17d7, on two cores. It took 104 minutes and 191
+CPU-minutes. The comparator and the twenty drivers are drawn, and every
+converter-level bench simulates them extracted from their layout, with
+capacitance, while the switches, top_ground, arrays and ladder stay schematic
+with estimated wire loads. In the Source column, extracted means that the
+comparator and drivers came from their layouts and every other block from
+its schematic. The logic runs under d_cosim, and the model rows come from the
+real-number model with the real controller, 100 seeded draws a corner, its
+parameters taken from block runs at the same corner. Worst means the worst
 of the typical, slow_cold and fast_hot corners, or of 30 mismatch samples at
 typical. The verdict was SIGNOFF PASS for the drawn core. The converter's
-was SIGNOFF FAIL on that commit, only because the planted fault
-cdac_unit_side_typo aims at dnl_after_cal, which already fails at fast_hot,
-so signoff cannot count its catch. That fault now stands in signoff/pending
-with its reason, and every other failing row was already there.
+was SIGNOFF FAIL on that commit, for three items. The sampling run stopped at
+slow_cold with a time step too small, which a halved step limit mended
+(Virtrim design notes, section 27). ramp_dnl_error missed at fast_hot, and the
+planted fault cdac_unit_side_typo was caught although it still stood in the
+pending list. Both now stand correctly in signoff/pending.
 
 | Row | Limit | Worst | Where | Source | State |
 |---|---|---|---|---|---|
 | function_typical, code error | at most 12 LSB | 5 LSB | typical | extracted | met |
 | function, code error | at most 12 LSB | 5 LSB | every corner | extracted | met |
-| dc_levels_inl | at most 3 LSB | 0.86 LSB | fast_hot | extracted | met, 0.43 LSB at typical |
-| offset | -8 to 8 LSB | 2.5 LSB | sample 28 | extracted | met |
-| gain_error | -2 to 2% | 1.23% | sample 2 | extracted | met, 0.77% margin |
-| comparator_noise | at most 600 uV | 296 uV | fast_hot | extracted, .noise estimate | met |
-| sampling_sfdr | at least 68 dB | 88.9 dB | fast_hot | extracted comparator and drivers as loads | met |
-| analog_power | at most 5 uW | 0.67 uW | typical | extracted | met |
-| dnl_after_cal | at most 0.5 LSB | 1.0 LSB | fast_hot | model, 100 draws | missed at fast_hot, pending; 0.20 at typical, 0.17 at slow_cold |
-| ramp_dnl_error | at most 0.4 LSB | 0.69 LSB | fast_hot | model, 100 draws | missed at fast_hot, pending; 0.23 at typical, 0.24 at slow_cold |
-| enob_after_cal (stretch) | at least 9.3 bits | 9.10 bits | fast_hot | model, 100 draws | missed at fast_hot; 9.83 at typical, 9.87 at slow_cold |
-| model_agreement | at most 1 LSB | 1 LSB | every corner | model and extracted | met, at the limit |
+| dc_levels_inl | at most 3 LSB | 0.57 LSB | typical and slow_cold | extracted | met, 0.43 LSB at fast_hot |
+| offset | -8 to 8 LSB | -3.5 LSB | sample 20 | extracted | met |
+| gain_error | -2 to 2% | 1.23% | sample 1 | extracted | met, 0.77% margin |
+| comparator_noise | at most 600 uV | 345 uV | fast_hot | extracted, .noise estimate | met |
+| sampling_sfdr | at least 68 dB | 83.2 dB | fast_hot | extracted comparator and drivers as loads | met; 95.9 dB at slow_cold in a block run of commit 8abe41a |
+| analog_power | at most 5 uW | 0.69 uW | typical | extracted | met |
+| dnl_after_cal | at most 0.5 LSB | 0.26 LSB | fast_hot | model, 100 draws | met, 0.21 at typical, 0.18 at slow_cold |
+| ramp_dnl_error | at most 0.4 LSB | 0.51 LSB | fast_hot | model, 100 draws | missed at fast_hot, pending; 0.25 at typical, 0.20 at slow_cold |
+| enob_after_cal (stretch) | at least 9.3 bits | 9.69 bits | fast_hot | model, 100 draws | met, 9.81 at typical, 9.88 at slow_cold |
+| model_agreement | at most 1 LSB | 0 LSB | every corner | model and extracted | met |
 | logic_bench | 0 failures | 0 | | model and RTL | met |
 | logic_unknowns | 0 outputs | 0 | | RTL in Icarus | met |
-| flow_setup | at least 0 ns | 104.4 ns | slow and fast | routed controller | met |
+| flow_setup | at least 0 ns | 104.35 ns | slow and fast | routed controller | met |
 | flow_hold | at least 0 ns | 0.18 ns | slow and fast | routed controller | met |
 | flow_route | 0 violations | 0 | | routed controller | met |
 
@@ -65,32 +66,35 @@ sweep. They are listed in the following table, from the same run.
 
 | Row | Limit | Worst | Where | State |
 |---|---|---|---|---|
-| ramp_rise | at most 1 LSB | 1 LSB | fast_hot | met, 0 LSB at typical and slow_cold |
-| top_plate_min | at least -0.2 V | -0.047 V | fast_hot | met |
+| ramp_rise | at most 1 LSB | 0 LSB | every corner | met |
+| top_plate_min | at least -0.2 V | -0.056 V | fast_hot | met |
 | first_valid_frame | exactly 2 | 2 | every corner | met |
 | ladder_off | at most 10 nA | 0.037 nA | fast_hot | met |
-| switch_voltage | at most 0.1 V above VDDA | 0.073 V | fast_hot | met |
-| switch_voltage_high_boost | at most 0.1 V above VDDA | 0.066 V | ss, 1.32 V, -40 C | met |
-| switch_voltage_low_supply | at most 0.1 V above VDDA | 0.073 V | ff, 1.08 V, 85 C | met |
-| switch_voltage_slow_hot | at most 0.1 V above VDDA | 0.069 V | ss, 1.08 V, 85 C | met |
-| sampling_sfdr_nyquist | at least 68 dB | 95.7 dB | slow_cold, 46.9 kHz | met |
+| switch_voltage | at most 0.1 V above VDDA | 0.071 V | fast_hot | met |
+| switch_voltage_high_boost | at most 0.1 V above VDDA | 0.063 V | ss, 1.32 V, -40 C | met |
+| switch_voltage_low_supply | at most 0.1 V above VDDA | 0.075 V | ff, 1.08 V, 85 C | met |
+| switch_voltage_slow_hot | at most 0.1 V above VDDA | 0.070 V | ss, 1.08 V, 85 C | met |
+| switch_voltage_mismatch | at most 0.1 V above VDDA | 0.073 V | fast_hot, sample 1 of 5 | met |
+| sampling_sfdr_nyquist | at least 68 dB | 83.6 dB | slow_cold, 46.9 kHz | met |
 | comparator_offset_shift | at most 1 mV | 0.375 mV | sample 2 | met |
-| carry_step | at most 1 LSB | 2 LSB | fast_hot | missed, pending |
-| hold_error | at most 0.1 LSB | 5.33 LSB | fast_hot | missed, pending |
-| startup_first_valid, startup_offset, startup_gain_error | 2, -8 to 8 LSB, -2 to 2% | 2, -0.5 LSB, 1.12% | fast_hot, VR 10 us ahead and behind | met |
-| startup_vr_current | at most 20 uA | 8.6 uA | fast_hot, VR ahead | met |
-| common_mode_offset, common_mode_gain_error | -8 to 8 LSB, -2 to 2% | -0.5 LSB, 1.12% | fast_hot, 0.475 and 0.55 V | met |
-| common_mode_carry_step | at most 1 LSB | 2 LSB | fast_hot, 0.475 V | missed, pending |
+| carry_step | at most 1 LSB | 0 LSB | fast_hot | met |
+| hold_error | at most 0.1 LSB | 0.062 LSB | fast_hot | met, 0.008 at typical, 0.006 at slow_cold |
+| startup_first_valid, startup_offset, startup_gain_error | 2, -8 to 8 LSB, -2 to 2% | 2, 0 LSB, 1.23% | fast_hot, VR 10 us ahead and behind | met |
+| startup_vr_current | at most 20 uA | 8.7 uA | fast_hot, VR ahead | met |
+| common_mode_offset, common_mode_gain_error | -8 to 8 LSB, -2 to 2% | 0 LSB, 1.23% | fast_hot, 0.475 and 0.55 V | met |
+| common_mode_carry_step | at most 1 LSB | 0 LSB | fast_hot, 0.475 and 0.55 V | met |
 
-The misses at fast_hot, the model's included, come from top_ground, which
-still leaks 2.9 nA from a plate at 0.5 V with its gate at ground. Three attempts at it are recorded in
-the design notes (section 8). The third, a gate kicked below ground in two
-steps, met both carry rows and brought hold_error to 0.357 LSB in block runs,
-but its review found the plates returning to the input before the gate came
-back to ground, beyond the device-voltage rule, so it was taken out. The
-crossing results are in the document Virtrim corner crossings, and the bench
-times in Virtrim bench run times. The converter's characteristics for a user, with
-its pins, timing and calibration, are in the document Virtrim datasheet.
+The held plates leak little enough at every corner since top_ground's clamp
+gate sits below ground in hold, kicked from VDDA down to VR, and the sampling
+switch became three devices in series (Virtrim design notes, sections 23 and 24). The
+ramp DNL error still misses at fast_hot because of the comparator's noise
+there, 345 uV, which four conversions a ramp step do not average enough. At
+the crossing ff, 1.08 V, 85 C the clamp gate can reach only -0.044 V within
+the device-voltage rule, and hold_error reads 2.05 LSB there, a listed item.
+The crossing results are in the document Virtrim corner crossings, and the
+bench times in Virtrim bench run times. The converter's characteristics for
+a user, with its pins, timing and calibration, are in the document Virtrim
+datasheet.
 
 ## 2 Use
 
