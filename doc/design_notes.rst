@@ -1098,4 +1098,9 @@ finished. A 1e12 Ohm shunt on every node made it stop during the supply ramp
 instead. With the step limit halved to 0.5 us the run finished at 95.88 dB,
 in 326 s of CPU, against 315 s for the failing run up to its stop, and the
 32-frame run at slow_cold read 83.75 dB against 83.61 dB before (block runs
-outside CI).
+outside CI). This did not mend the cause. In the clean-clone CI run of commit
+8abe41a the slow_cold run finished at 95.88 dB, but the typical run stopped
+the same way at 1.0996 ms. Both stops lie just before the frame boundary at
+1.1 ms, which points at the repeating SAMPLE source of the sampling fixture,
+whose period end and restart may drift apart by rounding late in the run.
+That is not yet tried, and sampling_sfdr fails in CI until it is mended.

@@ -35,8 +35,10 @@ parameters taken from block runs at the same corner. Worst means the worst
 of the typical, slow_cold and fast_hot corners, or of 30 mismatch samples at
 typical. The verdict was SIGNOFF PASS for the drawn core. The converter's
 was SIGNOFF FAIL on that commit, for three items. The sampling run stopped at
-slow_cold with a time step too small, which a halved step limit mended
-(Virtrim design notes, section 27). ramp_dnl_error missed at fast_hot, and the
+slow_cold with a time step too small. A halved step limit let slow_cold
+finish, but in the clean-clone run of commit 8abe41a the typical run stopped
+the same way, so sampling_sfdr still fails in CI (Virtrim design notes,
+section 27). ramp_dnl_error missed at fast_hot, and the
 planted fault cdac_unit_side_typo was caught although it still stood in the
 pending list. Both now stand correctly in signoff/pending.
 
