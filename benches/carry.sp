@@ -33,9 +33,11 @@ Rinn vinn_src vinn 1k
 * Run
 * ------------------------------------------------------------------------------
 
+* The fourth code is valid from 44.65 us and is read 0.3 us later, so the
+* run stops before the fifth frame's decisions.
 .control
 set num_threads=1
-tran 10n 47u 0 50n
+tran 10n 45.2u 0 50n
 linearize v(code_valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 wrdata codes.txt v(code_valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc

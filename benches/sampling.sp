@@ -78,11 +78,9 @@ set num_threads=1
 
 * The held difference is read 0.57 us after SAMPLE has fallen in frames 1 to
 * frames. The 10 us step puts linearize on exactly those instants. The switch
-* edges set their own, much shorter steps. With a 1 us step limit the run
-* stopped at slow_cold with a time step too small, 1.1 ms in, in the middle of
-* a hold, so the limit is 0.5 us.
+* edges set their own, much shorter steps.
 let stop = 12.5u + (frames - 1)*10u
-tran 10u $&stop 12.5u 0.5u uic
+tran 10u $&stop 12.5u 1u uic
 let held = v(topp) - v(topn)
 linearize held
 wrdata samples.txt held

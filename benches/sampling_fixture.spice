@@ -63,18 +63,21 @@ Vswap    swap    0 PWL(0 0 {swap_at} 0 {swap_at+1n} {stress} {swap_back} {stress
 * ------------------------------------------------------------------------------
 
 * SAMPLE passes the same kit cell as in virtrim.spice, fed with the bridges'
-* 0.1 ns edges, and carries the same capacitor. The corners after each edge
-* are breakpoints that hold the time step short while the switches move.
-* With long steps into an edge a Newton iteration can turn NaN, after which
-* the run stops with a time step too small.
+* 0.1 ns edges, and carries the same capacitor. It rises from the second
+* frame on, from P0 to P2.
 .param edge = 0.1n
+Vsample sample_l 0 PULSE(0 {vdd} {frame+rise} {edge} {edge} {window-edge} {frame})
 
-* SAMPLE in every frame, from P0 to P2
-Vsample sample_l 0 PWL(0 0 {rise} 0 {rise+edge} {vdd}
-+ {rise+0.5n} {vdd} {rise+1n} {vdd} {rise+2n} {vdd} {rise+5n} {vdd} {rise+10n} {vdd} {rise+20n} {vdd}
-+ {fall} {vdd} {fall+edge} 0
-+ {fall+0.5n} 0 {fall+1n} 0 {fall+2n} 0 {fall+5n} 0 {fall+10n} 0 {fall+20n} 0
-+ {frame} 0) r=0 td={frame}
+* Breakpoints 0.5, 1, 2, 5, 10 and 20 ns after each SAMPLE edge hold the time
+* step short while the switches move. With long steps into an edge a Newton
+* iteration can turn NaN, after which the run stops with a time step too
+* small. The corners come from pulse sources, since a repeating PWL source
+* stopped the run 1.1 ms in (Virtrim design notes, section 27).
+Vsettle_rise  settle_rise 0           PULSE(0 1 {frame+rise+0.5n} 0.5n 1n 3n {frame})
+Vsettle_hold  settle_hold settle_rise PULSE(0 1 {frame+rise+10n} 10n {window-19.5n} 0.5n {frame})
+Vsettle_fall  settle_fall settle_hold PULSE(0 1 {frame+fall+2n} 3n 5n 10n {frame})
+Rsettle       settle_fall 0 1k
+
 Xsample_cell sample sample_l vdda 0 sg13g2_buf_4
 Xsample_load sample 0 cap_cmim w=5u l=5u
 

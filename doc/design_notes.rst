@@ -1087,8 +1087,8 @@ at slow_cold with a peak DNL after calibration of 0.176 LSB, a ramp DNL
 error of 0.202 LSB and an ENOB of 9.88 bits (signoff sim, model bench,
 slow_cold, commit 40e17d7).
 
-27 The sampling run stopped at slow_cold
-========================================
+27 The sampling run stopped 1.1 ms in
+=====================================
 
 After the static controls of the sampling run moved to one kit cell a side,
 its 128-frame run at slow_cold stopped 1.1 ms in, in the middle of a hold,
@@ -1101,6 +1101,16 @@ in 326 s of CPU, against 315 s for the failing run up to its stop, and the
 outside CI). This did not mend the cause. In the clean-clone CI run of commit
 8abe41a the slow_cold run finished at 95.88 dB, but the typical run stopped
 the same way at 1.0996 ms. Both stops lie just before the frame boundary at
-1.1 ms, which points at the repeating SAMPLE source of the sampling fixture,
-whose period end and restart may drift apart by rounding late in the run.
-That is not yet tried, and sampling_sfdr fails in CI until it is mended.
+1.1 ms, which points at the repeating SAMPLE source of the sampling fixture.
+
+A rerun of the typical deck on this machine stopped at the same instant,
+1.09959 ms, with a last accepted point 0.41 us before the frame boundary at
+1.1 ms, a breakpoint of that source. SAMPLE and its short-step corners (0.5
+to 20 ns after each edge) then came from pulse sources in place of one PWL
+source repeated with r=0, with the same corners in every frame, and the step
+limit went back to 1 us. The runs then finished at every corner, at 95.80 dB
+for slow_cold, 96.26 dB for typical and 83.14 dB for fast_hot, and the
+32-frame tone read 82.98, 91.09 and 80.0 dB (signoff sim, sampling bench,
+block runs on the working tree after commit 3b39b7a). How ngspice's PWL repeat
+failed there was not traced further. The frame benches' step windows also
+repeat a PWL source, over at most ten periods, and have not stopped.
