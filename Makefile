@@ -99,18 +99,39 @@ MODEL_DIR     := $(ROOT)/build/model
 MODEL_BLOCKS  := $(addprefix $(ROOT)/model/,driver3.sv beta_ladder.sv top_ground.sv \
                  bootstrap_switch.sv cdac.sv comparator.sv virtrim_model.sv model_tb.sv)
 MODEL_SOURCES := $(ROOT)/model/model_pkg.sv $(RTL_CTRL) $(MODEL_BLOCKS) $(ROOT)/model/model_main.cpp
-MODEL_VFLAGS  := --cc --exe --build -O3 --x-initial 0 -fno-localize --timescale 1ns/1ps \
-                 --top-module model_tb -o Vmodel_tb -MAKEFLAGS "OPT_FAST=-O3 OPT_GLOBAL=-O2"
+MODEL_VFLAGS  := --cc --exe -O3 --x-initial 0 -fno-localize --timescale 1ns/1ps \
+                 --top-module model_tb -o Vmodel_tb
+
+# The C++ is built twice. The first build records a profile over one draw at
+# typical, and the second is optimised with it and inlined across files at link
+# time. The training parameters are a copy of a typical block run and steer the
+# profile only. Neither build relaxes floating point, so every output stays
+# byte for byte the same.
+MODEL_TRAINING := $(ROOT)/model/training_parameters.txt
+MODEL_OPT      := -O3 -flto=2 -fno-semantic-interposition
+MODEL_GENERATE := -fprofile-generate -fprofile-update=single
+MODEL_USE      := -fprofile-use -fprofile-partial-training -Wno-missing-profile
+MODEL_MAKE      = $(CLEAN_ENV) $(MAKE) -C $(MODEL_DIR) -f Vmodel_tb.mk Vmodel_tb \
+                  OPT_FAST="$(MODEL_OPT) $(1)" OPT_GLOBAL="$(MODEL_OPT) $(1)" \
+                  LDFLAGS="$(MODEL_OPT) $(1)" > $(MODEL_DIR)/$(2).log 2>&1 \
+                  || { cat $(MODEL_DIR)/$(2).log; exit 1; }
 
 .PHONY: model model-cases
 
 model: $(MODEL_DIR)/Vmodel_tb
 
-$(MODEL_DIR)/Vmodel_tb: $(MODEL_SOURCES)
+$(MODEL_DIR)/Vmodel_tb: $(MODEL_SOURCES) $(MODEL_TRAINING)
 	rm -rf $(MODEL_DIR)
-	mkdir -p $(MODEL_DIR)
-	$(CLEAN_ENV) $(VERILATOR) $(MODEL_VFLAGS) -Mdir $(MODEL_DIR) $(MODEL_SOURCES) > $(MODEL_DIR)/build.log 2>&1 \
-	  || { cat $(MODEL_DIR)/build.log; exit 1; }
+	mkdir -p $(MODEL_DIR)/training
+	$(CLEAN_ENV) $(VERILATOR) $(MODEL_VFLAGS) -Mdir $(MODEL_DIR) $(MODEL_SOURCES) > $(MODEL_DIR)/verilate.log 2>&1 \
+	  || { cat $(MODEL_DIR)/verilate.log; exit 1; }
+
+	$(call MODEL_MAKE,$(MODEL_GENERATE),build_training)
+	cd $(MODEL_DIR)/training && ../Vmodel_tb +params=$(MODEL_TRAINING) +out=. +draws=1 +seed=1 \
+	  +half_periods=20000000 > model.log 2>&1 || { cat model.log; exit 1; }
+
+	cd $(MODEL_DIR) && rm -f Vmodel_tb *.o *.a *.gch
+	$(call MODEL_MAKE,$(MODEL_USE),build)
 	@echo "model: built $@"
 
 # Review cases at typical, 20 draws each, into build/model_cases.txt. The spec
