@@ -33,8 +33,13 @@ export HOLD_SLACK_MARGIN = 0.2
 # Floorplan and placement
 # ------------------------------------------------------------------------------
 export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS      = $(VIRTRIM_FLOW)/tracks.tcl
+
+# Spreading the cells and keeping them one site apart roughly halves the CPU
+# time of pin access and detailed routing, which dominate the flow.
+export PLACE_DENSITY                      = 0.40
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Fill without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
