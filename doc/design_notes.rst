@@ -1114,3 +1114,58 @@ for slow_cold, 96.26 dB for typical and 83.14 dB for fast_hot, and the
 block runs on the working tree after commit 3b39b7a). How ngspice's PWL repeat
 failed there was not traced further. The frame benches' step windows also
 repeat a PWL source, over at most ten periods, and have not stopped.
+
+28 The model's draws took 3.1 s each
+====================================
+
+The model bench runs 100 draws a corner, and the planted capacitor fault
+runs it again at every corner, so about 600 draws fall in one CI run. A
+profile placed the time in Verilator's scheduling of the two clock edges and
+of the event-driven real signals, not in arithmetic. `make model` now builds
+the C++ twice. The first build is instrumented and runs one draw at typical
+(seed 1, parameters from a typical block run kept in the model folder), and
+the second is built with that profile and with link-time optimisation. No
+flag relaxes floating point, and every output file (ten draws, the nine
+review cases and the levels mode, at all three corners, 132 files) compared
+equal with cmp before and after. Twenty draws at typical took 62.6 s of CPU
+before and 46.2 s after, 3.13 and 2.31 s a draw, and the build takes about
+65 s of CPU instead of 30 s. Leakage written as continuous assignments in
+place of event-driven blocks gave the same outputs but took 74 s for the
+twenty draws, so it was left event-driven.
+
+29 The flow's routing took most of its time
+===========================================
+
+The flow of the controller used 1113 s of CPU on two threads (commit
+3b39b7a), 833 s of it in detailed routing and 107 s in global routing. Pin
+access ran twice at about 80 s each, and the first detailed-routing pass left
+1692 violations, nearly all Metal2 spacing and shorts, which three repair
+passes then cleared. Placement at a density of 0.40 with one site of padding
+either side of each cell cut pin access to about 16 s and left 1400
+violations after the first pass, which the repair passes cleared faster. The
+whole flow bench then used 680 s of CPU, with zero routing violations and a
+worst setup and hold slack of 103.59 and 0.18 ns. The longer wires raised the
+cell count from 5712 to 5797 and the power at the fast corner from 151 to
+176 uW. The following table gives the placements that were tried, each with
+two threads on a loaded machine, with the detailed-routing time from the
+flow's log and the time of the flow's own steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Placement
+     - Detailed routing
+     - Flow steps
+   * - density 0.35, no padding
+     - 7:02
+     - 701 s
+   * - density 0.55, padding 2
+     - 6:22
+     - 588 s
+   * - density 0.40, padding 1 (chosen)
+     - 5:34
+     - 544 s
+
+Placement without its timing-driven and routability-driven modes routed
+worse (1428 violations after the first pass) and was dropped, and one thread
+cost as much CPU in detailed routing as two.
