@@ -44,20 +44,20 @@
 * Step windows at the rising edges of P2 to P13, where the plates are held and
 * the comparator decides. Idle edges in P0, P1 and before the first frame get
 * none. Under the 50 ns limit the step check (make step-check) puts the trip
-* point within 25 uV of a 25 ps reference.
+* point within 47 uV of a 25 ps reference.
 .param window_step = 2n
-Xwindow2  step_window start={t0+2*period-5n}  repeat={frame}
-Xwindow3  step_window start={t0+3*period-5n}  repeat={frame}
-Xwindow4  step_window start={t0+4*period-5n}  repeat={frame}
-Xwindow5  step_window start={t0+5*period-5n}  repeat={frame}
-Xwindow6  step_window start={t0+6*period-5n}  repeat={frame}
-Xwindow7  step_window start={t0+7*period-5n}  repeat={frame}
-Xwindow8  step_window start={t0+8*period-5n}  repeat={frame}
-Xwindow9  step_window start={t0+9*period-5n}  repeat={frame}
-Xwindow10 step_window start={t0+10*period-5n} repeat={frame}
-Xwindow11 step_window start={t0+11*period-5n} repeat={frame}
-Xwindow12 step_window start={t0+12*period-5n} repeat={frame}
-Xwindow13 step_window start={t0+13*period-5n} repeat={frame}
+Xwindow2  decision_window start={t0+2*period-5n}  repeat={frame}
+Xwindow3  decision_window start={t0+3*period-5n}  repeat={frame}
+Xwindow4  decision_window start={t0+4*period-5n}  repeat={frame}
+Xwindow5  decision_window start={t0+5*period-5n}  repeat={frame}
+Xwindow6  decision_window start={t0+6*period-5n}  repeat={frame}
+Xwindow7  decision_window start={t0+7*period-5n}  repeat={frame}
+Xwindow8  decision_window start={t0+8*period-5n}  repeat={frame}
+Xwindow9  decision_window start={t0+9*period-5n}  repeat={frame}
+Xwindow10 decision_window start={t0+10*period-5n} repeat={frame}
+Xwindow11 decision_window start={t0+11*period-5n} repeat={frame}
+Xwindow12 decision_window start={t0+12*period-5n} repeat={frame}
+Xwindow13 decision_window start={t0+13*period-5n} repeat={frame}
 .include $ROOT/benches/step_windows.spice
 
 * ------------------------------------------------------------------------------

@@ -18,7 +18,7 @@ Virtrim comparator decision against the transient step control
 
 .param window_start = 1
 .param window_step  = 2n
-Xwindow step_window start={window_start} repeat=714.2857n
+Xwindow decision_window start={window_start} repeat=714.2857n
 .include $ROOT/benches/step_windows.spice
 
 .control
