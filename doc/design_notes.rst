@@ -1169,3 +1169,55 @@ flow's log and the time of the flow's own steps.
 Placement without its timing-driven and routability-driven modes routed
 worse (1428 violations after the first pass) and was dropped, and one thread
 cost as much CPU in detailed routing as two.
+
+30 Time points at the clock edges of the frame benches
+======================================================
+
+An offset_gain run at typical (nominal, rusage after tran, commit 3b39b7a)
+took 5,689 accepted and 1,096 rejected time points and 25,404 Newton
+iterations, 92% of its time in loading the matrix. A decision period held
+about 170 points. About 60 came from the step windows, because ngspice
+restarts the step at order 1, at a tenth of the smaller of the previous step
+and the gap to the next breakpoint, at every window corner, so each 2 ns
+step costs four points. About 35 came at the rising edge and about 50 at the
+falling edge, from the clock's corners, one restart for a bridge event and
+the switching of the kit cells. The rest is the doubling of the step back to
+the 50 ns limit.
+
+The step check showed that corners later than 21 ns after the edge do not
+move the trip point, so the frame benches and the step check now end their
+windows there (decision_window, 13 corners). The stress bench keeps its
+30 ns windows. The following table gives the trip points at 0, 0.25 and
+0.5 V common mode against the 25 ps reference of 473, 418 and 363 uV, from
+the windowed setting of the step check alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - Trip points (uV)
+     - offset_gain points (accepted, rejected) and iterations
+   * - -5 to +25 ns (before)
+     - 519.5, 441.4, 378.9
+     - 5,689, 1,096 and 25,404
+   * - -5 to +21 ns (chosen)
+     - 519.5, 441.4, 378.9
+     - 5,462, 1,099 and 24,885
+   * - -5 to +17 ns
+     - 519.5, 441.4, 386.7
+     - not run
+   * - -5 to +13 ns
+     - 496.1, 316.4, 207.0
+     - not run
+   * - -1 to +25 ns
+     - 175.8, 160.2, 121.1
+     - not run
+
+The offset_gain codes at typical (964 and 58) and every DC and ramp code of
+the converter bench at typical were the same with both windows. The saving,
+4% of the points and 2% of the iterations, was within the scatter of CPU time
+on a loaded machine. A triangle source, whose breakpoints are temporary, put
+the trip point within 24 uV of the reference with 1 ns corners but took 27%
+more points, and with 2 ns corners stopped with a time step too small 41 ns
+in. abstol 1e-10 and vntol 1e-5 cut the iterations by 3.3% and 1.4% and saved
+no measurable CPU time, so both stay at their defaults.

@@ -260,8 +260,9 @@ with the fix made and the test that covers each.
      - A comparator decision moved with the time step, and the frame benches
        let the step grow to 10 ns.
      - moderate
-     - The frame benches cap the step at 1 ns from 5 ns before to 25 ns after
-       every rising clock edge.
+     - The frame benches hold breakpoints 2 ns apart from 5 ns before to
+       21 ns after the rising clock edges of P2 to P13 (design notes 13, 21
+       and 30).
      - make step-check: the trip point moves 266 uV under a 10 ns limit and
        16 uV with the windows, against a 25 ps reference (design note 13).
        Run outside CI.
