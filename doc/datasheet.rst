@@ -138,13 +138,11 @@ fast_hot (ff, 1.32 V, 85 C, passives bcs).
 4 Electrical characteristics
 ============================
 
-The figures below come from the clean-clone CI run of commit 40e17d7
+The figures below come from the clean-clone CI run of commit 41964b3
 (`signoff run` on signoff/virtrim.toml), over the three corners, or over the
 30 mismatch samples at typical where stated. The model figures are the worst
 of 100 seeded draws at each corner. Min and max are over the corners or
-samples; typ is the typical corner without mismatch. The SFDR at slow_cold
-(95.9 dB) comes from a block run of commit 8abe41a, because the CI run
-stopped there before the step limit was halved.
+samples; typ is the typical corner without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -192,13 +190,13 @@ stopped there before the step limit was halved.
      - uV rms
      - transistors (extracted comparator)
    * - SFDR, 10 kHz full-scale sine, 128 samples
-     - 83.2
-     - 96.1
-     - 96.1
+     - 83.1
+     - 96.3
+     - 96.3
      - dB
      - transistors (switch and arrays)
    * - SFDR, 46.9 kHz sine, 32 samples, slow_cold
-     - 83.6
+     - 83.0
      -
      -
      - dB
@@ -361,17 +359,17 @@ fast_hot misses (section 4).
 
 The analog power is 0.69 uW at 100 kS/s at typical, reference charge
 included, and the interface cells draw 0.097 uW from VDDD, both from the
-power bench (transistors, calibration off, commit 40e17d7). The logic
-draws 151 uW by the flow's power report of the routed controller
+power bench (transistors, calibration off, commit 41964b3). The logic
+draws 176 uW by the flow's power report of the routed controller
 at its fast library corner (1.32 V) with the timer's default switching
 activity, which is an estimate and not a simulation of the converter's
 activity. With the typical ENOB of 9.81 bits from the model, the
 Walden figure of merit P / (2^ENOB fs) is 7.7 fJ a conversion step
-for the analog power alone and 1.69 pJ with the logic power added.
+for the analog power alone and 1.97 pJ with the logic power added.
 
-The controller takes 5,712 cells on a core of 239,441 um2 in
+The controller takes 5,797 cells on a core of 239,441 um2 in
 sg13g2_stdcell, routed with no violation, with a worst setup slack of
-104.4 ns and a worst hold slack of 0.18 ns over the slow and fast
+103.6 ns and a worst hold slack of 0.18 ns over the slow and fast
 library corners with a 5% derate (flow).
 
 8 Layout

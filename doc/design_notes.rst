@@ -634,9 +634,26 @@ short drive. The third profiled the model, whose 100 draws a corner run six
 times with the planted capacitor fault. Its time is spent in Verilator's
 scheduling of the controller's two clock edges and of the event-driven real
 signals, not in arithmetic, so compiler options did not move it. A faster
-evaluation with identical outputs was started and is not in this commit.
+evaluation with identical outputs followed in the fourth attempt (section 28).
 Shunting top_ground's floating nodes did not shorten the slow_cold leak run
 (2,600 iterations either way). The CI time stands in the pending list.
+
+A fourth attempt built the model with a profile and link-time optimisation
+(section 28), placed the controller's cells at a density of 0.40 with
+padding (section 29), stopped the offset_gain and carry runs once their last
+code is read (25.2 us instead of 27 us, and 45.2 us instead of 47 us), ended
+the decision windows 21 ns after the edge (section 30) and put the sampling
+runs back on a 1 us step limit (section 27). Their block runs gave 26% less
+CPU a model draw and 39% less for the flow, and the shorter run and the
+shorter windows took 6% and 4% of the time points out of offset_gain. The
+clean-clone CI run of commit 41964b3 used 222 CPU-minutes. The machine ran
+1.4 to 1.6 times slower during it than before, as the power bench took 250 s
+a run against 157 s in the run of commit 40e17d7, with 2% fewer iterations.
+That run is green, took 106 minutes and had no run above 11 minutes. The CI
+time stays in the pending list. What remains is mostly device evaluation in
+the transistor benches, which are at the floor of the step check, and the
+model's 468,000 conversions a draw, of which the reference ramps take 34%
+and the linearity ramp 56%.
 
 22 The noise bench's integration time grew with out-node wiring
 ===============================================================

@@ -551,11 +551,15 @@ mutations and extraction of the drawn cells. The findings are listed below.
      - serious
      - Step windows at the decision edges only, 2 ns apart, a 50 ns step
        limit, one capacitor a cdac group, a shorter comparator offset run,
-       and two sign-off runs at a time (design notes, section 21).
+       two sign-off runs at a time, a model built with a profile and
+       link-time optimisation, a spread placement in the flow, and shorter
+       offset_gain and carry runs and decision windows (design notes,
+       sections 21 and 28 to 30).
      - Clean-clone CI CPU time, in the document Virtrim bench run times.
-       Not met: 191 CPU-minutes on commit 40e17d7 against 150, and the
-       converter's slow_cold run took 17.6 minutes on two cores. Listed in
-       the pending list.
+       Not met: 222 CPU-minutes on commit 41964b3 against 150, on a machine
+       that ran 1.4 to 1.6 times slower than for the 191 CPU-minutes of
+       commit 40e17d7. The run took 106 minutes, and no run took more than
+       11 minutes. Listed in the pending list.
    * - CR4
      - The controller is 5,091 cells at synthesis and 101 to 151 uW by the
        flow's default activity, 150 times the 0.67 uW analog core.
@@ -604,7 +608,7 @@ mutations and extraction of the drawn cells. The findings are listed below.
      - moderate
      - Mismatch samples of the stress run at fast_hot.
      - switch_voltage_mismatch, five samples at fast_hot: 0.071 to 0.073 V
-       in the clean-clone run of commit 40e17d7, met.
+       in the clean-clone run of commit 41964b3, met.
    * - CR10
      - analog_power counts VDDA and VR, while the buf_4 on SAMPLE and the
        forty inverters at the drivers' gates run on VDDD and were counted
@@ -613,4 +617,4 @@ mutations and extraction of the drawn cells. The findings are listed below.
      - The power bench measures VDDD apart, with the next stage's loads on
        their own supply, and the datasheet gives both figures.
      - power bench, figure interface_uw: 0.097 uW on VDDD beside 0.69 uW
-       of analog power at typical in the clean-clone run of commit 40e17d7.
+       of analog power at typical in the clean-clone run of commit 41964b3.

@@ -23,24 +23,21 @@ the capacitor weights. No analog element is trimmed. A 1.0 V reference and a
 The figures below come from a clean-clone run of the CI script (`bash
 .ci/run` with an empty HOME, which ends in `signoff run` on
 signoff/core.toml and signoff/virtrim.toml with signoff 1.6c) on 23 December
-2026, on commit 40e17d7, on two cores. It took 104 minutes and 191
-CPU-minutes. The comparator and the twenty drivers are drawn, and every
-converter-level bench simulates them extracted from their layout, with
-capacitance, while the switches, top_ground, arrays and ladder stay schematic
-with estimated wire loads. In the Source column, extracted means that the
-comparator and drivers came from their layouts and every other block from
-its schematic. The logic runs under d_cosim, and the model rows come from the
-real-number model with the real controller, 100 seeded draws a corner, its
-parameters taken from block runs at the same corner. Worst means the worst
-of the typical, slow_cold and fast_hot corners, or of 30 mismatch samples at
-typical. The verdict was SIGNOFF PASS for the drawn core. The converter's
-was SIGNOFF FAIL on that commit, for three items. The sampling run stopped at
-slow_cold with a time step too small. A halved step limit let slow_cold
-finish, but in the clean-clone run of commit 8abe41a the typical run stopped
-the same way, so sampling_sfdr still fails in CI (Virtrim design notes,
-section 27). ramp_dnl_error missed at fast_hot, and the
-planted fault cdac_unit_side_typo was caught although it still stood in the
-pending list. Both now stand correctly in signoff/pending.
+2026, on commit 41964b3. It took 106 minutes and 222 CPU-minutes, above the
+150 aimed at, on a machine that ran 1.4 to 1.6 times slower than in earlier
+runs (Virtrim bench run times). The comparator and the twenty drivers are
+drawn, and every converter-level bench simulates them extracted from their
+layout, with capacitance, while the switches, top_ground, arrays and ladder
+stay schematic with estimated wire loads. In the Source column, extracted
+means that the comparator and drivers came from their layouts and every
+other block from its schematic. The logic runs under d_cosim, and the model
+rows come from the real-number model with the real controller, 100 seeded
+draws a corner, its parameters taken from block runs at the same corner.
+Worst means the worst of the typical, slow_cold and fast_hot corners, or of
+30 mismatch samples at typical. The verdict was SIGNOFF PASS for the drawn
+core and SIGNOFF OPEN for the converter, whose only failing row,
+ramp_dnl_error at fast_hot, stands in signoff/pending. All three planted
+faults were caught.
 
 | Row | Limit | Worst | Where | Source | State |
 |---|---|---|---|---|---|
@@ -50,7 +47,7 @@ pending list. Both now stand correctly in signoff/pending.
 | offset | -8 to 8 LSB | -3.5 LSB | sample 20 | extracted | met |
 | gain_error | -2 to 2% | 1.23% | sample 1 | extracted | met, 0.77% margin |
 | comparator_noise | at most 600 uV | 345 uV | fast_hot | extracted, .noise estimate | met |
-| sampling_sfdr | at least 68 dB | 83.2 dB | fast_hot | extracted comparator and drivers as loads | met; 95.9 dB at slow_cold in a block run of commit 8abe41a |
+| sampling_sfdr | at least 68 dB | 83.1 dB | fast_hot | extracted comparator and drivers as loads | met, 96.3 dB at typical, 95.8 dB at slow_cold |
 | analog_power | at most 5 uW | 0.69 uW | typical | extracted | met |
 | dnl_after_cal | at most 0.5 LSB | 0.26 LSB | fast_hot | model, 100 draws | met, 0.21 at typical, 0.18 at slow_cold |
 | ramp_dnl_error | at most 0.4 LSB | 0.51 LSB | fast_hot | model, 100 draws | missed at fast_hot, pending; 0.25 at typical, 0.20 at slow_cold |
@@ -58,7 +55,7 @@ pending list. Both now stand correctly in signoff/pending.
 | model_agreement | at most 1 LSB | 0 LSB | every corner | model and extracted | met |
 | logic_bench | 0 failures | 0 | | model and RTL | met |
 | logic_unknowns | 0 outputs | 0 | | RTL in Icarus | met |
-| flow_setup | at least 0 ns | 104.35 ns | slow and fast | routed controller | met |
+| flow_setup | at least 0 ns | 103.59 ns | slow and fast | routed controller | met |
 | flow_hold | at least 0 ns | 0.18 ns | slow and fast | routed controller | met |
 | flow_route | 0 violations | 0 | | routed controller | met |
 
@@ -77,7 +74,7 @@ sweep. They are listed in the following table, from the same run.
 | switch_voltage_low_supply | at most 0.1 V above VDDA | 0.075 V | ff, 1.08 V, 85 C | met |
 | switch_voltage_slow_hot | at most 0.1 V above VDDA | 0.070 V | ss, 1.08 V, 85 C | met |
 | switch_voltage_mismatch | at most 0.1 V above VDDA | 0.073 V | fast_hot, sample 1 of 5 | met |
-| sampling_sfdr_nyquist | at least 68 dB | 83.6 dB | slow_cold, 46.9 kHz | met |
+| sampling_sfdr_nyquist | at least 68 dB | 83.0 dB | slow_cold, 46.9 kHz | met |
 | comparator_offset_shift | at most 1 mV | 0.375 mV | sample 2 | met |
 | carry_step | at most 1 LSB | 0 LSB | fast_hot | met |
 | hold_error | at most 0.1 LSB | 0.062 LSB | fast_hot | met, 0.008 at typical, 0.006 at slow_cold |
