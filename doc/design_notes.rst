@@ -328,7 +328,7 @@ both a 10 ns and a 2.5 ns limit, within 16 uV of the reference, and the carry
 bench at typical took 320 s against 333 s without them.
 
 14 The sampling bench took seven minutes a corner
-================================================
+=================================================
 
 Loading the plates with the comparator and twenty drivers took the sampling
 bench from 46 s to about 400 s a corner, 89% of it in device evaluation of
