@@ -6,6 +6,7 @@ SHELL := /bin/bash
 
 NGSPICE   ?= ngspice
 VERILATOR ?= verilator
+YOSYS     ?= yosys
 
 # ngspice's script folder: holds vlnggen and src/ (the d_cosim shim sources).
 NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v $(NGSPICE)))/../share/ngspice/scripts)
@@ -98,7 +99,8 @@ flow:
 MODEL_DIR     := $(ROOT)/build/model
 MODEL_BLOCKS  := $(addprefix $(ROOT)/model/,driver3.sv beta_ladder.sv top_ground.sv \
                  bootstrap_switch.sv cdac.sv comparator.sv virtrim_model.sv model_tb.sv)
-MODEL_SOURCES := $(ROOT)/model/model_pkg.sv $(RTL_CTRL) $(MODEL_BLOCKS) $(ROOT)/model/model_main.cpp
+MODEL_CTRL    := $(ROOT)/build/elaborated/sar_ctrl.v
+MODEL_SOURCES := $(ROOT)/model/model_pkg.sv $(MODEL_CTRL) $(MODEL_BLOCKS) $(ROOT)/model/model_main.cpp
 MODEL_VFLAGS  := --cc --exe -O3 --x-initial 0 -fno-localize --timescale 1ns/1ps \
                  --top-module model_tb -o Vmodel_tb
 
@@ -120,10 +122,27 @@ MODEL_MAKE      = $(CLEAN_ENV) $(MAKE) -C $(MODEL_DIR) -f Vmodel_tb.mk Vmodel_tb
 
 model: $(MODEL_DIR)/Vmodel_tb
 
-$(MODEL_DIR)/Vmodel_tb: $(MODEL_SOURCES) $(MODEL_TRAINING)
+# The model's controller is the RTL as the flow's synthesis front end reads it
+# (read_slang with the arguments that the flow's synthesis script gives it), written
+# back as word-level Verilog. Simulators and front ends can read one line of
+# RTL differently, and the model must calibrate as the built controller does.
+# The testbench's taps are kept, and pmuxtree makes the netlist quicker to
+# simulate.
+SLANG_ARGS := -D SYNTHESIS --keep-hierarchy --compat=vcs --ignore-assertions --top sar_ctrl
+MODEL_TAPS := */w:win_done */w:win_m */w:win_ok */w:hits
+
+$(MODEL_CTRL): $(RTL_CTRL)
+	mkdir -p $(dir $@)
+	TMPDIR=/tmp $(YOSYS) -q -l $(dir $@)yosys.log -p "read_slang $(SLANG_ARGS) $(RTL_CTRL); \
+	  setattr -unset init; setattr -set keep 1 $(MODEL_TAPS); \
+	  proc; opt -full; pmuxtree; opt -full; bwmuxmap; opt_clean; write_verilog -noattr $@" \
+	  || { rm -f $@; exit 1; }
+
+$(MODEL_DIR)/Vmodel_tb: $(MODEL_SOURCES) $(MODEL_TRAINING) $(ROOT)/model/elaborated.vlt
 	rm -rf $(MODEL_DIR)
 	mkdir -p $(MODEL_DIR)/training
-	$(CLEAN_ENV) $(VERILATOR) $(MODEL_VFLAGS) -Mdir $(MODEL_DIR) $(MODEL_SOURCES) > $(MODEL_DIR)/verilate.log 2>&1 \
+	$(CLEAN_ENV) $(VERILATOR) $(MODEL_VFLAGS) -Mdir $(MODEL_DIR) $(ROOT)/model/elaborated.vlt \
+	  $(MODEL_SOURCES) > $(MODEL_DIR)/verilate.log 2>&1 \
 	  || { cat $(MODEL_DIR)/verilate.log; exit 1; }
 
 	$(call MODEL_MAKE,$(MODEL_GENERATE),build_training)

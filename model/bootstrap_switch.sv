@@ -2,7 +2,9 @@
 // bootstrap_switch.sv    Sampling switch with kT/C noise and hold leakage
 // -----------------------------------------------------------------------------
 
-module bootstrap_switch #(
+module bootstrap_switch
+  import model_pkg::check_table;    // Icarus calls no void function by its package name
+#(
     parameter int INSTANCE = 0
 ) (
     input  real  in,
@@ -27,8 +29,8 @@ module bootstrap_switch #(
     plate_axis = model_pkg::find("leak_plate_v");
     input_axis = model_pkg::find("leak_input_v");
     leak_table = model_pkg::find("switch_leak_a");
-    model_pkg::check_table(plate_axis, leak_table, model_pkg::lengths[input_axis]);
-    model_pkg::check_table(input_axis, input_axis, 1);
+    check_table(plate_axis, leak_table, model_pkg::lengths[input_axis]);
+    check_table(input_axis, input_axis, 1);
 
     // kT/C of one side
     sigma = $sqrt(model_pkg::BOLTZMANN * (model_pkg::value("temp_c") + model_pkg::KELVIN)

@@ -23,7 +23,12 @@ module cdac #(
   // Capacitors, in units
   // ---------------------------------------------------------------------------
   localparam int GROUPS = 10;
-  localparam int SIZES [GROUPS] = '{1, 1, 2, 4, 8, 16, 32, 64, 128, 256};
+
+  // Units of a group (1, 1, 2, 4, ... 256), a function because Icarus takes no
+  // unpacked array parameter
+  function automatic int units(int i);
+    return (i == 0) ? 1 : 1 << (i - 1);
+  endfunction
 
   real             unit_cap;     // F
   real             sigma;
@@ -47,7 +52,7 @@ module cdac #(
     total = parasitic;
     for (int i = GROUPS - 1; i >= 0; i--) begin
       cap[i] = 0.0;
-      for (int n = 0; n < SIZES[i]; n++) begin
+      for (int n = 0; n < units(i); n++) begin
         cap[i] += 1.0 + sigma * model_pkg::gauss(state);
         state = model_pkg::skip(state);
       end

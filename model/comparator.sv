@@ -2,7 +2,9 @@
 // comparator.sv    Dynamic comparator with offset and noise
 // -----------------------------------------------------------------------------
 
-module comparator #(
+module comparator
+  import model_pkg::check_table;    // Icarus calls no void function by its package name
+#(
     parameter int INSTANCE = 0
 ) (
     input  real  inp,
@@ -31,7 +33,7 @@ module comparator #(
   initial begin
     cm_axis      = model_pkg::find("offset_cm_v");
     offset_table = model_pkg::find("offset_v");
-    model_pkg::check_table(cm_axis, offset_table, 1);
+    check_table(cm_axis, offset_table, 1);
     noise  = model_pkg::option("noise_v", model_pkg::value("noise_v"));
     if (model_pkg::option("noise", 1.0) == 0.0) noise = 0.0;
     forced = model_pkg::option("offset_lsb", 0.0) * 2.0 * model_pkg::value("vref_v") / 1024.0;

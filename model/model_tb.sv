@@ -91,6 +91,10 @@ module model_tb (
   int     carry;
   longint conversions;
 
+  // The elaborated controller keeps the hit counters as one vector, the RTL
+  // as an array. Streaming reads both alike, hits[0] on top.
+  logic [47:0] hits;
+
   initial begin
     if (!$value$plusargs("out=%s", out_folder)) $fatal(1, "model: no +out folder given");
     if (!$value$plusargs("mode=%s", mode)) mode = "full";
@@ -263,7 +267,8 @@ module model_tb (
         carry = int'(u_model.u_ctrl.u_cal.win_m);
         window_seen[carry]++;
         window_ok[carry] = int'(u_model.u_ctrl.u_cal.win_ok);
-        for (int j = 0; j < 4; j++) window_hits[carry][j] = int'(u_model.u_ctrl.u_cal.hits[j]);
+        hits = {>>{u_model.u_ctrl.u_cal.hits}};
+        for (int j = 0; j < 4; j++) window_hits[carry][j] = int'(hits[47 - 12 * j -: 12]);
       end
       cal_cycles++;
       if (cal_done || cal_fail) begin

@@ -2,7 +2,9 @@
 // top_ground.sv    Test-mode clamp of the top plate
 // -----------------------------------------------------------------------------
 
-module top_ground #(
+module top_ground
+  import model_pkg::check_table;    // Icarus calls no void function by its package name
+#(
     parameter int INSTANCE = 0
 ) (
     input  real  top,
@@ -21,7 +23,7 @@ module top_ground #(
   initial begin
     plate_axis = model_pkg::find("leak_plate_v");
     leak_table = model_pkg::find("ground_leak_a");
-    model_pkg::check_table(plate_axis, leak_table, 1);
+    check_table(plate_axis, leak_table, 1);
 
     // kT/C of one side, left on the plate as the clamp opens
     sigma = $sqrt(model_pkg::BOLTZMANN * (model_pkg::value("temp_c") + model_pkg::KELVIN)

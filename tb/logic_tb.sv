@@ -68,13 +68,14 @@ module logic_tb;
     return (i == 0) ? 2.0 : 2.0 * real'(1 << (i - 1));
   endfunction
 
-  task automatic read_weights(output real weights [10]);
-    for (int i = 0; i < 10; i++) weights[i] = real'(u_model.u_ctrl.w[i]) / 16.0;
+  // Icarus takes no unpacked array as an argument, so these work on loaded.
+  task automatic read_weights();
+    for (int i = 0; i < 10; i++) loaded[i] = real'(u_model.u_ctrl.w[i]) / 16.0;
   endtask
 
-  function automatic real weight_sum(input real weights [10]);
+  function automatic real weight_sum();
     real sum = 0.0;
-    for (int i = 0; i < 10; i++) sum += weights[i];
+    for (int i = 0; i < 10; i++) sum += loaded[i];
     return sum;
   endfunction
 
@@ -245,22 +246,22 @@ module logic_tb;
     check(outer_difference <= 6 * windows && outer_difference >= -6 * windows,
           $sformatf("first calibration: counts of 32m+1 exceed those of 32m-2 by %.1f on average",
                     real'(outer_difference) / real'(windows)));
-    read_weights(loaded);
+    read_weights();
     scale = 1024.0 / (512.0 + error_units);
     for (int i = 0; i < 10; i++) begin
       expected[i] = scale * (nominal_lsb(i) / 2.0 + ((i == planted) ? error_units : 0.0));
       check(loaded[i] - expected[i] < 0.19 && expected[i] - loaded[i] < 0.19,
               $sformatf("first calibration: weight %0d is %.4f LSB, expected %.4f", i, loaded[i], expected[i]));
     end
-    check(weight_sum(loaded) == 1024.0, $sformatf("weights sum to %.4f LSB", weight_sum(loaded)));
+    check(weight_sum() == 1024.0, $sformatf("weights sum to %.4f LSB", weight_sum()));
     check(valid_in_cal == 0, $sformatf("CODE_VALID rose %0d times in calibration frames", valid_in_cal));
     check(code_moves_in_cal == 0, $sformatf("CODE moved %0d times in calibration frames", code_moves_in_cal));
-    first = loaded;
+    foreach (loaded[i]) first[i] = loaded[i];
 
     // a second calibration measures with nominal weights and loads the same
     calibrate(1'b1, "second calibration");
     check(!cal_fail, "second calibration: no CAL_FAIL");
-    read_weights(loaded);
+    read_weights();
     for (int i = 0; i < 10; i++)
       check(loaded[i] - first[i] < 0.25 && first[i] - loaded[i] < 0.25,
             $sformatf("second calibration: weight %0d is %.4f LSB, first %.4f", i, loaded[i], first[i]));
@@ -270,7 +271,7 @@ module logic_tb;
     u_model.u_ladder.ratio = 0.0;
     calibrate(1'b1, "calibration without VBETA");
     check(cal_fail, "calibration without VBETA: CAL_FAIL");
-    read_weights(loaded);
+    read_weights();
     for (int i = 0; i < 10; i++)
       check(loaded[i] == nominal_lsb(i),
             $sformatf("after CAL_FAIL: weight %0d is %.4f LSB, nominal %.4f", i, loaded[i], nominal_lsb(i)));

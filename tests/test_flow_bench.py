@@ -112,8 +112,72 @@ def test_power_bad_report(name):
 
 
 # ------------------------------------------------------------------------------
+# Calibration transcripts
+# ------------------------------------------------------------------------------
+def test_transcript_known_answer():
+    lines, calibrations = flow_bench.read_transcript(case("calibration_passed.log"), "passed")
+    assert calibrations == [(True, False, 41797), (True, False, 41620)]
+    assert len(lines) == 2 * 65
+    assert lines[1] == "ramp 1 level 0: code 2"
+
+
+def test_transcript_failed_calibrations():
+    _, calibrations = flow_bench.read_transcript(case("calibration_failed.log"), "failed")
+    assert calibrations == [(True, True, 1297), (True, True, 1277)]
+
+
+def test_transcript_calibration_not_done():
+    text = case("calibration_passed.log").replace("calibration 2: CAL_DONE 1, CAL_FAIL 0",
+                                                  "calibration 2: CAL_DONE 0, CAL_FAIL 0")
+    with pytest.raises(ReportError):
+        flow_bench.read_transcript(text, "summary says 0 failures")
+    text = text.replace("cal_failures = 0", "cal_failures = 1")
+    _, calibrations = flow_bench.read_transcript(text, "not done")
+    assert calibrations[1] == (False, False, 41620)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("calibration 2: CAL_DONE 1, CAL_FAIL 0, 41620", "calibration 2: CAL_DONE 1, CAL_FAIL x, 41620"),
+    ("ramp 1 level 5: code", "ramp 1 level 5: code ?"),
+    ("ramp 2 level 63: code 1021\n", ""),
+    ("calibrations = 2\n", ""),
+    ("cal_failures = 0\n", ""),
+    ("cal_failures = 0", "cal_failures = 2"),
+    ("calibration 1:", "calibration 3:"),
+])
+def test_transcript_garbled(old, new):
+    text = case("calibration_passed.log")
+    assert old in text
+    with pytest.raises(ReportError):
+        flow_bench.read_transcript(text.replace(old, new, 1), "garbled")
+
+
+def test_transcript_empty():
+    with pytest.raises(ReportError):
+        flow_bench.read_transcript("", "empty")
+
+
+def test_differences_both_orders():
+    passed, _ = flow_bench.read_transcript(case("calibration_passed.log"), "passed")
+    failed, _ = flow_bench.read_transcript(case("calibration_failed.log"), "failed")
+    assert flow_bench.differences(passed, passed) == 0
+    assert flow_bench.differences(passed, failed) == 19
+    assert flow_bench.differences(failed, passed) == 19
+
+
+def test_differences_unequal_lengths():
+    assert flow_bench.differences(["a", "b", "c"], ["a", "x"]) == 2
+    assert flow_bench.differences(["a", "x"], ["a", "b", "c"]) == 2
+
+
+# ------------------------------------------------------------------------------
 # Whole run folder
 # ------------------------------------------------------------------------------
 def test_missing_report(tmp_path):
     with pytest.raises(ReportError):
         flow_bench.figures(str(tmp_path))
+
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(ReportError):
+        flow_bench.netlist_figures(str(tmp_path))

@@ -147,6 +147,16 @@ def test_failed_calibration_is_counted(tmp_path):
     assert figures(str(tmp_path), 2)["cal_failures"] == 1
 
 
+def test_draw_without_a_window_leaves_the_ramp_error_out(tmp_path):
+    windows = [[m, 1, 0, 0, 0, 0, 0] for m in range(1, WINDOWS + 1)]
+    write_draw(tmp_path / "draw_000.txt", calibration="failed", windows=windows)
+    write_draw(tmp_path / "draw_001.txt", draw=1)
+    values = figures(str(tmp_path), 2)
+    assert "ramp_dnl_error_pp_lsb" not in values
+    assert values["cal_failures"] == 1
+    assert values["windows_ok_min"] == 0
+
+
 # ------------------------------------------------------------------------------
 # Missing and garbled input
 # ------------------------------------------------------------------------------

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# flow_bench.py    OpenROAD flow of sar_ctrl and its routed figures
+# flow_bench.py    OpenROAD flow of sar_ctrl, its figures and netlist check
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -11,6 +11,8 @@ import resource
 import subprocess
 import sys
 import time
+
+from logic_bench import MODEL, PLUSARGS, RTL
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DESIGN = os.path.join("ihp-sg13g2", "sar_ctrl", "base")
@@ -178,6 +180,111 @@ def read_power(text, corner, where):
 
 
 # ------------------------------------------------------------------------------
+# Synthesized netlist against the RTL
+# ------------------------------------------------------------------------------
+# tb/calibration_tb.sv runs two calibrations, each followed by a ramp of codes,
+# through the model with the controller's ports alone. It runs once on the RTL
+# in Verilator, the simulator of the cosim library, and once on the netlist
+# that the flow's synthesis writes, with cells built by Yosys from their
+# Liberty functions. Both take the logic bench's draw, and every calibration
+# and ramp line must agree.
+NETLIST = "1_2_yosys.v"
+CELL_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
+BENCH = "tb/calibration_tb.sv"
+
+CALIBRATION_LINE = re.compile(r"^calibration (\d+): CAL_DONE ([01]), CAL_FAIL ([01]), (\d+) conversions$")
+RAMP_LINE = re.compile(r"^ramp (\d+) level (\d+): code (\d+)$")
+COUNT_LINE = re.compile(r"^(calibrations|cal_failures) = (\d+)$")
+RAMP_LEVELS = 64
+
+
+def read_transcript(text, where):
+    """The calibration and ramp lines of a calibration_tb run, and per
+    calibration (done, failed, conversions)."""
+    lines, calibrations, counts = [], [], {}
+    for line in text.splitlines():
+        line = line.strip()
+        calibration = CALIBRATION_LINE.match(line)
+        if calibration:
+            if int(calibration.group(1)) != len(calibrations) + 1:
+                raise ReportError(f"{where}: calibration {calibration.group(1)} out of order")
+            calibrations.append((calibration.group(2) == "1", calibration.group(3) == "1",
+                                 int(calibration.group(4))))
+            lines.append(line)
+        elif RAMP_LINE.match(line):
+            lines.append(line)
+        elif COUNT_LINE.match(line):
+            name, value = COUNT_LINE.match(line).groups()
+            if name in counts:
+                raise ReportError(f"{where}: '{name}' appears twice")
+            counts[name] = int(value)
+        elif line.startswith(("calibration", "ramp", "cal_failures")):
+            raise ReportError(f"{where}: unreadable line '{line}'")
+
+    if set(counts) != {"calibrations", "cal_failures"}:
+        raise ReportError(f"{where}: no summary of calibrations and failures")
+    if not calibrations or counts["calibrations"] != len(calibrations):
+        raise ReportError(f"{where}: {len(calibrations)} calibration lines for {counts['calibrations']} calibrations")
+    if len(lines) != len(calibrations) * (1 + RAMP_LEVELS):
+        raise ReportError(f"{where}: {len(lines) - len(calibrations)} ramp lines, "
+                          f"expected {len(calibrations) * RAMP_LEVELS}")
+    failed = sum(1 for done, fail, _ in calibrations if fail or not done)
+    if counts["cal_failures"] != failed:
+        raise ReportError(f"{where}: cal_failures = {counts['cal_failures']}, but {failed} calibrations failed")
+    return lines, calibrations
+
+
+def differences(reference, other):
+    """Lines of other that differ from reference, position by position, with
+    every line that only one of them has."""
+    return sum(1 for a, b in zip(reference, other) if a != b) + abs(len(reference) - len(other))
+
+
+def run_logged(command, folder, log_name):
+    log = os.path.join(folder, log_name)
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise ReportError(f"{' '.join(command[:2])} exited with {result.returncode}, see {log}")
+    return read_file(log)
+
+
+def calibration_run(folder, name, controller):
+    """Builds and runs calibration_tb around the given controller sources."""
+    sources = [os.path.join(ROOT, path) for path in MODEL + [BENCH]] + controller
+    run_logged(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                "--top-module", "calibration_tb", "-Mdir", f"obj_{name}", "-o", "calibration_tb"] + sources,
+               folder, f"{name}_build.log")
+    text = run_logged([os.path.join(folder, f"obj_{name}", "calibration_tb")] + PLUSARGS, folder, f"{name}.log")
+    return read_transcript(text, os.path.join(folder, f"{name}.log"))
+
+
+def netlist_figures(work):
+    netlist = os.path.join(work, "results", DESIGN, NETLIST)
+    liberty = os.path.join(os.environ.get("FLOW_HOME", ""), "platforms", "ihp-sg13g2", "lib", CELL_LIBERTY)
+    for path in (netlist, liberty):
+        if not os.path.isfile(path):
+            raise ReportError(f"{path}: missing")
+    folder = os.path.join(work, "netlist_check")
+    os.makedirs(folder, exist_ok=True)
+
+    # Cells without a function (the clock gates) are left out, so a netlist
+    # that used one would not build.
+    cells = os.path.join(folder, "cells.v")
+    run_logged(["yosys", "-q", "-p", f"read_liberty -ignore_miss_func {liberty}; write_verilog -noattr {cells}"],
+               folder, "cells.log")
+
+    rtl_lines, rtl = calibration_run(folder, "rtl", [os.path.join(ROOT, path) for path in RTL])
+    netlist_lines, built = calibration_run(folder, "netlist", [cells, netlist])
+    return [
+        ("rtl_cal_failures", str(sum(1 for done, fail, _ in rtl if fail or not done))),
+        ("netlist_cal_failures", str(sum(1 for done, fail, _ in built if fail or not done))),
+        ("netlist_cal_conversions", str(max(conversions for _, _, conversions in built))),
+        ("netlist_differences", str(differences(rtl_lines, netlist_lines))),
+    ]
+
+
+# ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
 def read_file(path):
@@ -232,7 +339,7 @@ def main():
         return 1
 
     try:
-        values = figures(work)
+        values = figures(work) + netlist_figures(work)
     except ReportError as error:
         print(f"flow_bench: {error}", file=sys.stderr)
         return 1

@@ -3,6 +3,7 @@
 # logic_bench.py    Controller bench around the model, and reset test
 # ------------------------------------------------------------------------------
 
+import argparse
 import os
 import re
 import subprocess
@@ -44,21 +45,41 @@ def figure(text, name, where):
     return int(found[0])
 
 
-def model_bench(folder):
-    """Failures of the self-checking bench, built here from the sources."""
+def model_sources():
     sources = [os.path.join(ROOT, path) for path in MODEL[:1] + RTL + MODEL[1:]]
-    sources.append(os.path.join(ROOT, "tb/logic_tb.sv"))
-    run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-         "--top-module", "logic_tb", "-Mdir", "obj", "-o", "logic_tb"] + sources,
-        folder, "build.log")
-    text = run([os.path.join(folder, "obj", "logic_tb")] + PLUSARGS, folder, "logic.log")
+    return sources + [os.path.join(ROOT, "tb/logic_tb.sv")]
+
+
+def bench_failures(text, where):
+    """Failures of the self-checking bench from its transcript."""
     for line in text.splitlines():
         if line.startswith("FAIL "):
             print(line)
-    checks = figure(text, "checks", "logic.log")
+    checks = figure(text, "checks", where)
     if checks < 10:
-        raise BenchError(f"logic.log: only {checks} checks ran")
-    return figure(text, "failures", "logic.log")
+        raise BenchError(f"{where}: only {checks} checks ran")
+    return figure(text, "failures", where)
+
+
+def model_bench(folder):
+    """Failures of the self-checking bench in Verilator, built here from the sources."""
+    run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+         "--top-module", "logic_tb", "-Mdir", "obj", "-o", "logic_tb"] + model_sources(),
+        folder, "build.log")
+    text = run([os.path.join(folder, "obj", "logic_tb")] + PLUSARGS, folder, "logic.log")
+    return bench_failures(text, "logic.log")
+
+
+def icarus_bench(folder):
+    """Failures of the same bench in Icarus. The model's sources carry no
+    timescale, and Icarus would give them 1 s, so the command file sets the
+    bench's own."""
+    with open(os.path.join(folder, "icarus.cmd"), "w") as handle:
+        handle.write("+timescale+1ns/1ps\n")
+    run(["iverilog", "-g2012", "-c", "icarus.cmd", "-s", "logic_tb", "-o", "logic.vvp"] + model_sources(),
+        folder, "icarus_build.log")
+    text = run(["vvp", "-n", "logic.vvp"] + PLUSARGS, folder, "icarus.log")
+    return bench_failures(text, "icarus.log")
 
 
 def reset_test(folder):
@@ -73,12 +94,20 @@ def reset_test(folder):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Run the controller's bench around the model.")
+    parser.add_argument("--icarus", action="store_true",
+                        help="run the bench in Icarus instead of Verilator and the reset test")
+    args = parser.parse_args()
+
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("logic_bench: SIGNOFF_DIR is not set", file=sys.stderr)
         sys.exit(2)
     os.makedirs(folder, exist_ok=True)
     try:
+        if args.icarus:
+            print(f"failures = {icarus_bench(folder)}")
+            return
         failures = model_bench(folder)
         unknown = reset_test(folder)
     except BenchError as error:

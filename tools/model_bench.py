@@ -621,8 +621,8 @@ def run_cases(parameters, folder, table):
             if isinstance(row, str):
                 handle.write(f"{name:<{width}}  not computed: {row}\n")
             else:
-                handle.write(f"{name:<{width}}  " + "  ".join(f"{row[column]:>22.4g}" for column in CASE_COLUMNS)
-                             + "\n")
+                handle.write(f"{name:<{width}}  " + "  ".join(f"{row.get(column, np.nan):>22.4g}"
+                                                              for column in CASE_COLUMNS) + "\n")
     return rows
 
 
@@ -670,13 +670,16 @@ def main():
         for name, row in rows.items():
             if not isinstance(row, str):
                 for column in CASE_COLUMNS:
-                    print(f"case_{name}_{column} = {row[column]:.4g}")
+                    if column in row:
+                        print(f"case_{name}_{column} = {row[column]:.4g}")
         if failed:
             print(f"model_bench: no figures for cases {', '.join(failed)}", file=sys.stderr)
             sys.exit(1)
         return
     for name, value in values.items():
         print(f"{name} = {value:.5g}")
+    if "ramp_dnl_error_pp_lsb" not in values:
+        print("model_bench: no ramp DNL error, because a draw has no counted window", file=sys.stderr)
 
 
 if __name__ == "__main__":

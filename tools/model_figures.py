@@ -144,10 +144,13 @@ def enob(codes, cycles):
 
 def figures(folder, draws, calibrated=True):
     """Worst figures over the draws in folder. Every draw must have been
-    calibrated unless calibrated is False, which gives raw figures."""
+    calibrated unless calibrated is False, which gives raw figures. The ramp
+    DNL error is left out when a draw has no counted window, so that the
+    calibration failures are still reported."""
     worst = {"dnl_peak_lsb": -np.inf, "ramp_dnl_error_pp_lsb": -np.inf, "enob_bits": np.inf}
     failures = 0
     windows_ok = CODES
+    without_window = 0
     for draw in range(draws):
         record = read_draw(os.path.join(folder, f"draw_{draw:03d}.txt"))
         state = record["calibration"]
@@ -158,13 +161,19 @@ def figures(folder, draws, calibrated=True):
         worst["enob_bits"] = min(worst["enob_bits"], enob(record["sine"], record["cycles"]))
         if calibrated:
             windows = record["windows"]
-            windows_ok = min(windows_ok, int(np.sum((windows[:, 1] > 0) & (windows[:, 2] > 0))))
+            counted = int(np.sum((windows[:, 1] > 0) & (windows[:, 2] > 0)))
+            windows_ok = min(windows_ok, counted)
+            if counted == 0:
+                without_window += 1
+                continue
             worst["ramp_dnl_error_pp_lsb"] = max(worst["ramp_dnl_error_pp_lsb"],
                                                  ramp_dnl_error(windows, record["reference"]))
     if draws < 1:
         raise FigureError("no draws")
     if not calibrated:
         return {"raw_dnl_peak_lsb": worst["dnl_peak_lsb"], "raw_enob_bits": worst["enob_bits"]}
+    if without_window:
+        del worst["ramp_dnl_error_pp_lsb"]
     worst["cal_failures"] = failures
     worst["windows_ok_min"] = windows_ok
     return worst
