@@ -34,6 +34,7 @@ module cal_engine
   localparam int LEVEL_MAX     = 512;
   localparam int LAST_CARRY    = 31;
   localparam int QUOTIENT_BITS = STEP_FRAC + STEP_INT;
+  localparam logic [3:0] LAST_STEP_BIT = 4'(QUOTIENT_BITS - 1);
   localparam int PRODUCT_WIDTH = COEFF_WIDTH + QUOTIENT_BITS;
   localparam int PRODUCT_SHIFT = STEP_FRAC + COEFF_FRAC - ACC_FRAC;
   localparam int ROUND_SHIFT   = ACC_FRAC - 4;
@@ -144,7 +145,7 @@ module cal_engine
 
   assign gain         = coeff(carry, unknown);
   assign product_next = (product <<< 1) +
-                        (step_abs[4'(QUOTIENT_BITS - 1) - bit_count] ? PRODUCT_WIDTH'(gain) : '0);
+                        (step_abs[LAST_STEP_BIT - bit_count] ? PRODUCT_WIDTH'(gain) : '0);
   assign product_rounded = ACC_WIDTH'((product + PRODUCT_WIDTH'(1 << (PRODUCT_SHIFT - 1)))
                                       >>> PRODUCT_SHIFT);
 
@@ -260,8 +261,10 @@ module cal_engine
           if (offset >= 3) begin
             state <= WINDOW;
           end else begin
+            // The index is taken from unsigned bits. A size cast of the
+            // signed offset stays signed, and its -2 and -1 fall outside hits.
             if (offset >= -2 && offset <= 1)
-              hits[2'(offset + 2)] <= hits[2'(offset + 2)] + HIT_WIDTH'(1);
+              hits[offset[1:0] + 2'd2] <= hits[offset[1:0] + 2'd2] + HIT_WIDTH'(1);
             repeat_count <= repeat_count + 2'd1;
             if (repeat_count == 2'd3) begin
               if (level_q == 10'(LEVEL_MAX)) begin
@@ -298,7 +301,7 @@ module cal_engine
             step_abs  <= {step_abs[QUOTIENT_BITS-2:0], 1'b0};
           end
           bit_count <= bit_count + 4'd1;
-          if (bit_count == 4'(QUOTIENT_BITS - 1)) begin
+          if (bit_count == LAST_STEP_BIT) begin
             state     <= MULTIPLY;
             bit_count <= '0;
             unknown   <= '0;
@@ -312,7 +315,7 @@ module cal_engine
           if (!adding) begin
             product   <= product_next;
             bit_count <= bit_count + 4'd1;
-            if (bit_count == 4'(QUOTIENT_BITS - 1)) adding <= 1'b1;
+            if (bit_count == LAST_STEP_BIT) adding <= 1'b1;
           end else begin
             acc[unknown] <= step_negative ? acc[unknown] - product_rounded
                                           : acc[unknown] + product_rounded;
