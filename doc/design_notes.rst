@@ -1238,3 +1238,74 @@ the trip point within 24 uV of the reference with 1 ns corners but took 27%
 more points, and with 2 ns corners stopped with a time step too small 41 ns
 in. abstol 1e-10 and vntol 1e-5 cut the iterations by 3.3% and 1.4% and saved
 no measurable CPU time, so both stay at their defaults.
+
+31 Every controller that the flow built failed its calibration
+===============================================================
+
+In the COUNT state the hit counter was written as
+``hits[2'(offset + 2)]``. offset is signed, and a size cast keeps the
+signedness of its operand (IEEE 1800-2017, section 6.24.1), so codes 32m and
+32m+1 gave the indices -2 and -1. Both lie outside ``hits[0:3]``, and a write
+to an out-of-range index of an unpacked array does nothing (section 7.4.6).
+hits[2] and hits[3] stayed zero, the first window was not counted, and the
+engine loaded nominal weights with CAL_FAIL raised after about 1,300
+conversions. Icarus and the slang front end of the flow's synthesis read the
+cast so. Verilator takes the cast's bits as unsigned, and every run that
+reached a window was built by Verilator (the logic bench, the model and the
+cosim library), so the engine calibrated in every bench while the built
+controller never did. No row counted failed calibrations, and nominal
+weights meet the DNL and ENOB rows, so nothing failed.
+
+The index is now ``offset[1:0] + 2'd2``. The only other size cast inside an
+index, ``4'(QUOTIENT_BITS - 1) - bit_count`` in the step multiplier, was
+unsigned in effect because bit_count is unsigned, and it is now the unsigned
+constant LAST_STEP_BIT. Four checks were added with the fix, and each failed
+on the RTL before it (runs at typical, commit f379dbd) and passes after it
+(commit 81000fd).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Before the fix
+     - After the fix
+   * - model_cal_failures, the model's controller elaborated by the flow's
+       front end
+     - 100 of 100 draws, no window counted
+     - 0 of 100 draws, 31 windows in every draw
+   * - logic_bench_icarus, the logic bench in Icarus
+     - 6 failures, CAL_FAIL after 1,273 conversions
+     - 0 failures
+   * - netlist_cal_failures, the synthesized netlist in Verilator
+     - 2 of 2, after 1,297 and 1,277 conversions
+     - 0 of 2
+   * - netlist_agreement, that netlist against the RTL in Verilator
+     - 19 lines differ
+     - 0 lines differ
+
+The model bench stopped on the missing ramp DNL error before the fix, so its
+figures before the fix were read from the same draws by the figure code that
+now reports calibration failures when a draw has no counted window. With
+nominal weights those draws still gave 0.177 LSB of peak DNL and 9.80 bits.
+After the fix the model's draws were byte-identical to those of a model built
+from the RTL (four draws at typical), as expected, because Verilator already
+read the index as the fix writes it.
+
+The elaborated controller costs the model time. One whole draw at typical
+took 33.4 billion instructions against 24.6 billion with the controller
+built from the RTL (callgrind, both with the profile-guided build), 35% more.
+Yosys packs unrelated bits into unnamed vectors, which Verilator took for
+combinational loops and evaluated again, so those vectors are split for
+Verilator, which saved about 7% of the instructions of a short run. Without
+pmuxtree the short run took another 3%.
+
+The flow's earlier figures were those of a controller whose counters for
+codes 32m and 32m+1 synthesis had removed as constant. With the fix the
+routed controller has 6,332 cells instead of 5,797 (flow bench at typical,
+commit 81000fd).
+
+Icarus and Verilator give different calibration lengths for the same draw
+(41,520 and 41,771 conversions). With the noise off both give 42,399. Icarus
+starts the controller's registers at x, so the gated comparator clock makes
+edges before reset that Verilator does not, and each shifts the comparator's
+noise stream.
