@@ -21,6 +21,13 @@ COSIM_SO  := $(COSIM_DIR)/virtrim_cosim.so
 # at 0, which sar_ctrl encodes as its idle levels (DR7).
 COSIM_VFLAGS := --top-module virtrim_cosim --x-initial 0 -j 0
 
+# The d_cosim calibration bench (benches/cosim_calibration.sp) runs the same
+# wrapper with a behavioural core beside it in one library, built with the
+# same options.
+TB_CORE     := $(ROOT)/tb/cosim_calibration.sv $(ROOT)/tb/cosim_core.sv
+CORE_SO     := $(COSIM_DIR)/cosim_calibration.so
+CORE_VFLAGS := --top-module cosim_calibration --x-initial 0 -j 0
+
 # Flags from the environment must not reach the C++ build (no -march=native).
 CLEAN_ENV := env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u OPT \
              -u OPT_FAST -u OPT_SLOW -u OPT_GLOBAL
@@ -38,7 +45,7 @@ all: cosim layout
 # ngspice's sourcepath through a .spiceinit in the build folder.
 cosim: $(COSIM_SO)
 
-$(COSIM_SO): $(RTL_CTRL) $(RTL_COSIM)
+$(COSIM_SO): $(RTL_CTRL) $(RTL_COSIM) $(TB_CORE)
 	@test -x "$$(command -v $(NGSPICE))" || { echo "cosim: $(NGSPICE) not found"; exit 1; }
 	@test -f "$(NGSPICE_SCRIPTS)/vlnggen" || { echo "cosim: no vlnggen in $(NGSPICE_SCRIPTS)"; exit 1; }
 	rm -rf $(COSIM_DIR)
@@ -58,6 +65,14 @@ $(COSIM_SO): $(RTL_CTRL) $(RTL_COSIM)
 	  { echo "cosim: vlnggen did not use the patched shim"; exit 1; }
 	mv $(COSIM_DIR)/.so $(COSIM_SO)
 	@echo "cosim: built $(COSIM_SO)"
+	mkdir -p $(COSIM_DIR)/core
+	cp $(COSIM_DIR)/.spiceinit $(COSIM_DIR)/core/
+	cd $(COSIM_DIR)/core && $(CLEAN_ENV) $(NGSPICE) vlnggen -- $(CORE_VFLAGS) \
+	  $(TB_CORE) $(RTL_COSIM) $(RTL_CTRL) < /dev/null > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	@test -f $(COSIM_DIR)/core/.so || { cat $(COSIM_DIR)/core/vlnggen.log; echo "cosim: vlnggen made no calibration library"; exit 1; }
+	mv $(COSIM_DIR)/core/.so $(CORE_SO)
+	@echo "cosim: built $(CORE_SO)"
 
 # ------------------------------------------------------------------------------
 # layout
@@ -79,6 +94,7 @@ layout-png: layout
 lint:
 	$(VERILATOR) --lint-only -Wall --top-module sar_ctrl $(RTL_CTRL)
 	$(VERILATOR) --lint-only -Wall --top-module virtrim_cosim $(RTL_COSIM) $(RTL_CTRL)
+	$(VERILATOR) --lint-only -Wall --top-module cosim_calibration $(TB_CORE) $(RTL_COSIM) $(RTL_CTRL)
 
 # ------------------------------------------------------------------------------
 # flow
