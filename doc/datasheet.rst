@@ -138,7 +138,7 @@ fast_hot (ff, 1.32 V, 85 C, passives bcs).
 4 Electrical characteristics
 ============================
 
-The figures below come from the clean-clone CI run of commit 41964b3
+The figures below come from the clean-clone CI run of commit 2d9cba1
 (`signoff run` on signoff/virtrim.toml), over the three corners, or over the
 30 mismatch samples at typical where stated. The model figures are the worst
 of 100 seeded draws at each corner. Min and max are over the corners or
@@ -225,6 +225,12 @@ samples; typ is the typical corner without mismatch.
      - 9.88
      - bits
      - model
+   * - Failed calibrations, of 100 draws
+     - 0
+     - 0
+     - 0
+     - draws
+     - model
    * - Model against transistors, eight DC levels
      - 0
      - 0
@@ -306,8 +312,12 @@ appears, counting codes 32m-2 to 32m+1. The carry step is
 outer codes, so a static error of VBETA drops out. A fixed least-squares map
 turns the 31 steps into the weights of decisions 1 to 5 and one scale for
 decisions 6 to 10, held to a sum of 1024 LSB in steps of 1/16 LSB. A
-calibration takes about 42,000 conversions (0.42 s), between 41,572 and
-41,956 in the logic bench's runs.
+calibration takes about 42,000 conversions (0.42 s). In the clean-clone CI
+run of commit 2d9cba1 it took 41,771 and 41,736 conversions in the logic
+bench in Verilator, 41,520 and 41,729 in Icarus, 41,797 and 41,620 on the
+flow's synthesized netlist, and 42,400 under d_cosim around a behavioural
+core without noise. None of these calibrations raised CAL_FAIL, and none of
+the model's 100 draws at each of the three corners did.
 
 CAL_FAIL is raised, and nominal weights are loaded, when a window is not
 found, one of its four codes gets no count, or a weight would move by more
@@ -359,18 +369,18 @@ fast_hot misses (section 4).
 
 The analog power is 0.69 uW at 100 kS/s at typical, reference charge
 included, and the interface cells draw 0.097 uW from VDDD, both from the
-power bench (transistors, calibration off, commit 41964b3). The logic
-draws 176 uW by the flow's power report of the routed controller
+power bench (transistors, calibration off, commit 2d9cba1). The logic
+draws 171 uW by the flow's power report of the routed controller
 at its fast library corner (1.32 V) with the timer's default switching
 activity, which is an estimate and not a simulation of the converter's
 activity. With the typical ENOB of 9.81 bits from the model, the
 Walden figure of merit P / (2^ENOB fs) is 7.7 fJ a conversion step
-for the analog power alone and 1.97 pJ with the logic power added.
+for the analog power alone and 1.91 pJ with the logic power added.
 
-The controller takes 5,797 cells on a core of 239,441 um2 in
+The controller takes 6,332 cells on a core of 261,845 um2 in
 sg13g2_stdcell, routed with no violation, with a worst setup slack of
-103.6 ns and a worst hold slack of 0.18 ns over the slow and fast
-library corners with a 5% derate (flow).
+104.3 ns and a worst hold slack of 0.19 ns over the slow and fast
+library corners with a 5% derate (flow, same run).
 
 8 Layout
 ========

@@ -1304,6 +1304,13 @@ codes 32m and 32m+1 synthesis had removed as constant. With the fix the
 routed controller has 6,332 cells instead of 5,797 (flow bench at typical,
 commit 81000fd).
 
+The cosim library had calibrated all along, since Verilator builds it. A
+bench now runs a calibration under d_cosim as well (cosim_calibration, with a
+behavioural core), which took 42,400 conversions with CAL_FAIL low (signoff
+sim at typical, commit 2d9cba1). The core shares the library with the
+controller's wrapper, because ngspice 45 stopped with a segmentation fault
+before the transient on each deck tried with a second d_cosim instance.
+
 Icarus and Verilator give different calibration lengths for the same draw
 (41,520 and 41,771 conversions). With the noise off both give 42,399. Icarus
 starts the controller's registers at x, so the gated comparator clock makes

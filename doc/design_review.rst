@@ -543,8 +543,10 @@ mutations and extraction of the drawn cells. The findings are listed below.
        ladder slip fails all 100 calibrations and no row catches it.
      - serious
      - A row on failed calibrations and a short ladder row on VBETA.
-     - Not yet, with the calibration's correction range. The ladder slip
-       stays a listed miss in the pending list.
+     - model_cal_failures at every corner, met in the clean-clone run of
+       commit 2d9cba1 (0 of 100 draws at each corner). It caught the ladder
+       slip at typical (100 of 100 draws, outside CI), which stays a listed
+       miss for its CPU time. No ladder row yet.
    * - CR3
      - CI used 229 to 250 CPU-minutes, 115 to 125 minutes on a two-core
        machine against CI's 120.
@@ -555,11 +557,11 @@ mutations and extraction of the drawn cells. The findings are listed below.
        link-time optimisation, a spread placement in the flow, and shorter
        offset_gain and carry runs and decision windows (design notes,
        sections 21 and 28 to 30).
-     - Clean-clone CI CPU time, in the document Virtrim bench run times.
-       Not met: 222 CPU-minutes on commit 41964b3 against 150, on a machine
-       that ran 1.4 to 1.6 times slower than for the 191 CPU-minutes of
-       commit 40e17d7. The run took 106 minutes, and no run took more than
-       11 minutes. Listed in the pending list.
+     - Clean-clone CI time, in the document Virtrim bench run times.
+       Not met: 247 CPU-minutes and 121 minutes on commit 2d9cba1 against
+       150 and 120, with the model's controller elaborated by the flow's
+       front end; no run took more than 11 minutes. Listed in the pending
+       list.
    * - CR4
      - The controller is 5,091 cells at synthesis and 101 to 151 uW by the
        flow's default activity, 150 times the 0.67 uW analog core.
@@ -608,7 +610,7 @@ mutations and extraction of the drawn cells. The findings are listed below.
      - moderate
      - Mismatch samples of the stress run at fast_hot.
      - switch_voltage_mismatch, five samples at fast_hot: 0.071 to 0.073 V
-       in the clean-clone run of commit 41964b3, met.
+       in the clean-clone run of commit 2d9cba1, met.
    * - CR10
      - analog_power counts VDDA and VR, while the buf_4 on SAMPLE and the
        forty inverters at the drivers' gates run on VDDD and were counted
@@ -617,4 +619,11 @@ mutations and extraction of the drawn cells. The findings are listed below.
      - The power bench measures VDDD apart, with the next stage's loads on
        their own supply, and the datasheet gives both figures.
      - power bench, figure interface_uw: 0.097 uW on VDDD beside 0.69 uW
-       of analog power at typical in the clean-clone run of commit 41964b3.
+       of analog power at typical in the clean-clone run of commit 2d9cba1.
+   * - CR11
+     - The signed index 2'(offset + 2) dropped codes 32m and 32m+1, so
+       every built controller raised CAL_FAIL; Verilator calibrated.
+     - serious
+     - Unsigned index bits (design notes, section 31).
+     - model_cal_failures, logic_bench_icarus, netlist_cal_failures: met in
+       the CI run of commit 2d9cba1.

@@ -22,22 +22,22 @@ the capacitor weights. No analog element is trimmed. A 1.0 V reference and a
 
 The figures below come from a clean-clone run of the CI script (`bash
 .ci/run` with an empty HOME, which ends in `signoff run` on
-signoff/core.toml and signoff/virtrim.toml with signoff 1.6c) on 23 December
-2026, on commit 41964b3. It took 106 minutes and 222 CPU-minutes, above the
-150 aimed at, on a machine that ran 1.4 to 1.6 times slower than in earlier
-runs (Virtrim bench run times). The comparator and the twenty drivers are
-drawn, and every converter-level bench simulates them extracted from their
-layout, with capacitance, while the switches, top_ground, arrays and ladder
-stay schematic with estimated wire loads. In the Source column, extracted
-means that the comparator and drivers came from their layouts and every
-other block from its schematic. The logic runs under d_cosim, and the model
-rows come from the real-number model with the real controller, 100 seeded
-draws a corner, its parameters taken from block runs at the same corner.
-Worst means the worst of the typical, slow_cold and fast_hot corners, or of
-30 mismatch samples at typical. The verdict was SIGNOFF PASS for the drawn
-core and SIGNOFF OPEN for the converter, whose only failing row,
-ramp_dnl_error at fast_hot, stands in signoff/pending. All three planted
-faults were caught.
+signoff/core.toml and signoff/virtrim.toml with signoff 1.6c) on 24 December
+2026, on commit 2d9cba1. It took 121 minutes and 247 CPU-minutes, above the
+120 minutes and 150 CPU-minutes aimed at, both listed in signoff/pending
+(Virtrim bench run times). The comparator and the twenty
+drivers are drawn, and every converter-level bench simulates them extracted
+from their layout, with capacitance, while the switches, top_ground, arrays
+and ladder stay schematic with estimated wire loads. In the Source column,
+extracted means that the comparator and drivers came from their layouts and
+every other block from its schematic. The logic runs under d_cosim, and the
+model rows come from the real-number model with the real controller, 100
+seeded draws a corner, its parameters taken from block runs at the same
+corner. The model's controller is the RTL as the flow's synthesis front end
+reads it. Worst means the worst of the typical, slow_cold and fast_hot
+corners, or of 30 mismatch samples at typical. The verdict was SIGNOFF PASS
+for the drawn core and SIGNOFF OPEN for the converter, whose only failing
+row, ramp_dnl_error at fast_hot, stands in signoff/pending. All four planted faults were caught.
 
 | Row | Limit | Worst | Where | Source | State |
 |---|---|---|---|---|---|
@@ -55,8 +55,8 @@ faults were caught.
 | model_agreement | at most 1 LSB | 0 LSB | every corner | model and extracted | met |
 | logic_bench | 0 failures | 0 | | model and RTL | met |
 | logic_unknowns | 0 outputs | 0 | | RTL in Icarus | met |
-| flow_setup | at least 0 ns | 103.59 ns | slow and fast | routed controller | met |
-| flow_hold | at least 0 ns | 0.18 ns | slow and fast | routed controller | met |
+| flow_setup | at least 0 ns | 104.34 ns | slow and fast | routed controller | met |
+| flow_hold | at least 0 ns | 0.19 ns | slow and fast | routed controller | met |
 | flow_route | 0 violations | 0 | | routed controller | met |
 
 The drawn core's own configuration passed DRC and LVS for both cells. The
@@ -82,6 +82,11 @@ sweep. They are listed in the following table, from the same run.
 | startup_vr_current | at most 20 uA | 8.7 uA | fast_hot, VR ahead | met |
 | common_mode_offset, common_mode_gain_error | -8 to 8 LSB, -2 to 2% | 0 LSB, 1.23% | fast_hot, 0.475 and 0.55 V | met |
 | common_mode_carry_step | at most 1 LSB | 0 LSB | fast_hot, 0.475 and 0.55 V | met |
+| model_cal_failures | at most 0 draws | 0 | every corner, 100 draws each | met |
+| logic_bench_icarus | 0 failures | 0 | the logic bench in Icarus | met |
+| cosim_cal_failures | at most 0 calibrations | 0 | under d_cosim, behavioural core | met |
+| netlist_cal_failures | at most 0 calibrations | 0 of 2 | the flow's synthesized netlist | met |
+| netlist_agreement | at most 0 lines | 0 | that netlist against the RTL | met |
 
 The held plates leak little enough at every corner since top_ground's clamp
 gate sits below ground in hold, kicked from VDDA down to VR, and the sampling
@@ -108,6 +113,10 @@ into build/gds by one KLayout script, and `make layout-png` redraws the
 pictures in doc/:
 
     make layout
+
+The logic bench runs in Verilator and in Icarus, and a calibration runs
+under d_cosim around a behavioural core (`signoff sim signoff/virtrim.toml
+logic logic_icarus cosim_calibration --corner typical`, after `make cosim`).
 
 The test command that CI runs (Verilator lint, unit tests of the measurement
 scripts, then `signoff run` on every configuration in signoff/):
@@ -144,7 +153,7 @@ The following table lists the folders.
 | analog/ | one SPICE subcircuit a block, sar_core and the top level virtrim |
 | rtl/ | sar_ctrl, cal_engine, the generated solve package and the d_cosim wrapper |
 | model/ | real-number SystemVerilog model of the analog path, one module a block, and its testbench |
-| tb/ | the controller's self-checking bench around the model and the Icarus reset test |
+| tb/ | the controller's self-checking bench around the model, the Icarus reset test, the port-level calibration bench for RTL and netlist, and the behavioural core of the d_cosim calibration |
 | flow/ | settings, constraints and script of the stock OpenROAD flow for the controller |
 | layout/ | the KLayout script that draws the comparator and driver3 |
 | benches/ | ngspice testbenches |
