@@ -45,34 +45,30 @@ all: cosim layout
 # ngspice's sourcepath through a .spiceinit in the build folder.
 cosim: $(COSIM_SO)
 
+# $(call VLNGGEN,folder,options and sources,library) runs vlnggen in folder,
+# which holds the .spiceinit, and moves what it built to library. vlnggen
+# names its output after a *.v source; with *.sv it writes ".so".
+VLNGGEN = cd $(1) && $(CLEAN_ENV) $(NGSPICE) vlnggen -- $(2) < /dev/null > vlnggen.log 2>&1 \
+            || { cat vlnggen.log; exit 1; }; \
+          test -f .so || { cat vlnggen.log; echo "cosim: vlnggen made no library in $(1)"; exit 1; }; \
+          grep -q 'shim/src/verilator_shim.cpp' vlnggen.log \
+            || { echo "cosim: vlnggen did not use the patched shim in $(1)"; exit 1; }; \
+          mv .so $(3) && echo "cosim: built $(3)"
+
 $(COSIM_SO): $(RTL_CTRL) $(RTL_COSIM) $(TB_CORE)
 	@test -x "$$(command -v $(NGSPICE))" || { echo "cosim: $(NGSPICE) not found"; exit 1; }
 	@test -f "$(NGSPICE_SCRIPTS)/vlnggen" || { echo "cosim: no vlnggen in $(NGSPICE_SCRIPTS)"; exit 1; }
 	rm -rf $(COSIM_DIR)
-	mkdir -p $(COSIM_DIR)/shim
+	mkdir -p $(COSIM_DIR)/shim $(COSIM_DIR)/core
 	cp -r $(NGSPICE_SCRIPTS)/src $(COSIM_DIR)/shim/src
 	sed -i 's/(1 << /(1ULL << /g' $(COSIM_DIR)/shim/src/verilator_shim.cpp
 	@if grep -q '(1 << ' $(COSIM_DIR)/shim/src/verilator_shim.cpp || \
 	    ! grep -q '(1ULL << ' $(COSIM_DIR)/shim/src/verilator_shim.cpp; then \
 	  echo "cosim: the shim in $(NGSPICE_SCRIPTS)/src has changed; check the patch"; exit 1; fi
 	echo 'set sourcepath = ( $(COSIM_DIR)/shim $(NGSPICE_SCRIPTS) )' > $(COSIM_DIR)/.spiceinit
-	cd $(COSIM_DIR) && $(CLEAN_ENV) $(NGSPICE) vlnggen -- $(COSIM_VFLAGS) \
-	  $(RTL_COSIM) $(RTL_CTRL) < /dev/null > vlnggen.log 2>&1 \
-	  || { cat vlnggen.log; exit 1; }
-	@# vlnggen names its output after a *.v source; with *.sv it writes ".so".
-	@test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; echo "cosim: vlnggen made no library"; exit 1; }
-	@grep -q 'shim/src/verilator_shim.cpp' $(COSIM_DIR)/vlnggen.log || \
-	  { echo "cosim: vlnggen did not use the patched shim"; exit 1; }
-	mv $(COSIM_DIR)/.so $(COSIM_SO)
-	@echo "cosim: built $(COSIM_SO)"
-	mkdir -p $(COSIM_DIR)/core
 	cp $(COSIM_DIR)/.spiceinit $(COSIM_DIR)/core/
-	cd $(COSIM_DIR)/core && $(CLEAN_ENV) $(NGSPICE) vlnggen -- $(CORE_VFLAGS) \
-	  $(TB_CORE) $(RTL_COSIM) $(RTL_CTRL) < /dev/null > vlnggen.log 2>&1 \
-	  || { cat vlnggen.log; exit 1; }
-	@test -f $(COSIM_DIR)/core/.so || { cat $(COSIM_DIR)/core/vlnggen.log; echo "cosim: vlnggen made no calibration library"; exit 1; }
-	mv $(COSIM_DIR)/core/.so $(CORE_SO)
-	@echo "cosim: built $(CORE_SO)"
+	$(call VLNGGEN,$(COSIM_DIR),$(COSIM_VFLAGS) $(RTL_COSIM) $(RTL_CTRL),$(COSIM_SO))
+	$(call VLNGGEN,$(COSIM_DIR)/core,$(CORE_VFLAGS) $(TB_CORE) $(RTL_COSIM) $(RTL_CTRL),$(CORE_SO))
 
 # ------------------------------------------------------------------------------
 # layout

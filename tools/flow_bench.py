@@ -12,7 +12,7 @@ import subprocess
 import sys
 import time
 
-from logic_bench import MODEL, PLUSARGS, RTL
+from logic_bench import MODEL, RTL, BenchError, run, verilator_bench
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DESIGN = os.path.join("ihp-sg13g2", "sar_ctrl", "base")
@@ -240,22 +240,10 @@ def differences(reference, other):
     return sum(1 for a, b in zip(reference, other) if a != b) + abs(len(reference) - len(other))
 
 
-def run_logged(command, folder, log_name):
-    log = os.path.join(folder, log_name)
-    with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise ReportError(f"{' '.join(command[:2])} exited with {result.returncode}, see {log}")
-    return read_file(log)
-
-
 def calibration_run(folder, name, controller):
     """Builds and runs calibration_tb around the given controller sources."""
     sources = [os.path.join(ROOT, path) for path in MODEL + [BENCH]] + controller
-    run_logged(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                "--top-module", "calibration_tb", "-Mdir", f"obj_{name}", "-o", "calibration_tb"] + sources,
-               folder, f"{name}_build.log")
-    text = run_logged([os.path.join(folder, f"obj_{name}", "calibration_tb")] + PLUSARGS, folder, f"{name}.log")
+    text = verilator_bench("calibration_tb", sources, folder, f"obj_{name}", f"{name}.log")
     return read_transcript(text, os.path.join(folder, f"{name}.log"))
 
 
@@ -271,8 +259,8 @@ def netlist_figures(work):
     # Cells without a function (the clock gates) are left out, so a netlist
     # that used one would not build.
     cells = os.path.join(folder, "cells.v")
-    run_logged(["yosys", "-q", "-p", f"read_liberty -ignore_miss_func {liberty}; write_verilog -noattr {cells}"],
-               folder, "cells.log")
+    run(["yosys", "-q", "-p", f"read_liberty -ignore_miss_func {liberty}; write_verilog -noattr {cells}"],
+        folder, "cells.log")
 
     rtl_lines, rtl = calibration_run(folder, "rtl", [os.path.join(ROOT, path) for path in RTL])
     netlist_lines, built = calibration_run(folder, "netlist", [cells, netlist])
@@ -340,7 +328,7 @@ def main():
 
     try:
         values = figures(work) + netlist_figures(work)
-    except ReportError as error:
+    except (ReportError, BenchError) as error:
         print(f"flow_bench: {error}", file=sys.stderr)
         return 1
 

@@ -61,12 +61,18 @@ def bench_failures(text, where):
     return figure(text, "failures", where)
 
 
+def verilator_bench(top, sources, folder, objects, log_name):
+    """Builds the bench top from sources in folder/objects with Verilator, and
+    runs it with the logic bench's draw; the transcript."""
+    run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+         "--top-module", top, "-Mdir", objects, "-o", top] + sources,
+        folder, f"{os.path.splitext(log_name)[0]}_build.log")
+    return run([os.path.join(folder, objects, top)] + PLUSARGS, folder, log_name)
+
+
 def model_bench(folder):
     """Failures of the self-checking bench in Verilator, built here from the sources."""
-    run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-         "--top-module", "logic_tb", "-Mdir", "obj", "-o", "logic_tb"] + model_sources(),
-        folder, "build.log")
-    text = run([os.path.join(folder, "obj", "logic_tb")] + PLUSARGS, folder, "logic.log")
+    text = verilator_bench("logic_tb", model_sources(), folder, "obj", "logic.log")
     return bench_failures(text, "logic.log")
 
 
