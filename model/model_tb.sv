@@ -27,6 +27,7 @@ module model_tb (
 
   string out_folder;
   string mode;
+  int    first_draw;     // a run makes draws first_draw to first_draw + draws - 1
   int    draws;
   bit    calibrate;
   int    sine_cycles;
@@ -98,6 +99,7 @@ module model_tb (
   initial begin
     if (!$value$plusargs("out=%s", out_folder)) $fatal(1, "model: no +out folder given");
     if (!$value$plusargs("mode=%s", mode)) mode = "full";
+    first_draw     = int'(model_pkg::option("first_draw", 0.0));
     draws          = int'(model_pkg::option("draws", 1.0));
     calibrate      = model_pkg::option("calibrate", 1.0) != 0.0;
     sine_cycles    = int'(model_pkg::option("sine_cycles", 67.0));
@@ -109,7 +111,7 @@ module model_tb (
     conversions = 0;
     vinp        = vref / 2.0;
     vinn        = vref / 2.0;
-    start_draw(0);
+    start_draw(first_draw);
   end
 
   // ---------------------------------------------------------------------------
@@ -245,7 +247,7 @@ module model_tb (
     end else begin
       if (mode == "levels") write_levels();
       else write_draw();
-      if (draw + 1 < draws) start_draw(draw + 1);
+      if (draw + 1 < first_draw + draws) start_draw(draw + 1);
       else begin
         $display("model: %0d draws, %0d conversions", draws, conversions);
         $finish;

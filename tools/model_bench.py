@@ -20,6 +20,7 @@ MODEL = os.path.join(ROOT, "build", "model", "Vmodel_tb")
 
 DRAWS = 100
 CASE_DRAWS = 20
+DRAW_PARTS = 2      # processes that share the draws of a corner
 SEED = 1
 HALF_PERIODS_A_DRAW = 20_000_000
 UNITS = 400
@@ -272,8 +273,13 @@ Xground_buffer gnd_en ground_in vdda 0 sg13g2_buf_1
 * every plate level has its own cell and meter
 {lines}
 
+* At -40 C the direct operating point, gmin stepping and source stepping all
+* failed on the cells' floating nodes, and took 170 of the run's 200 s before
+* the transient operating point found it. That one is therefore taken at once,
+* with ngspice's default step and time, at every corner.
 .control
 set num_threads=1
+optran 0 0 0 100n 10u 0
 tran 2n {HOLD_START + LEAK_TO:.4g} 0 10n
 {control}
 .endc
@@ -520,20 +526,20 @@ def write_parameters(path, parameters):
             handle.write(f"{name} {len(values)} " + " ".join(f"{value:.9e}" for value in values) + "\n")
 
 
-def model_command(parameters, folder, arguments, draws):
+def model_command(parameters, folder, arguments, draws, first):
     if not os.access(MODEL, os.X_OK):
         raise BenchError(f"{MODEL} is missing: run make model")
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "parameters.txt")
     write_parameters(path, parameters)
     limit = HALF_PERIODS_A_DRAW * max(draws, 1)
-    return [MODEL, f"+params={path}", f"+out={folder}", f"+draws={draws}", f"+seed={SEED}",
-            f"+half_periods={limit}"] + arguments
+    return [MODEL, f"+params={path}", f"+out={folder}", f"+first_draw={first}", f"+draws={draws}",
+            f"+seed={SEED}", f"+half_periods={limit}"] + arguments
 
 
-def start_model(parameters, folder, arguments, draws):
-    command = model_command(parameters, folder, arguments, draws)
-    log = open(os.path.join(folder, "model.log"), "w")
+def start_model(parameters, folder, arguments, draws, first=0, log_name="model.log"):
+    command = model_command(parameters, folder, arguments, draws, first)
+    log = open(os.path.join(folder, log_name), "w")
     log.write(" ".join(command) + "\n")
     log.flush()
     return log, subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -543,12 +549,31 @@ def finish_model(log, process, folder):
     process.wait()
     log.close()
     if process.returncode != 0:
-        raise BenchError(f"model exited with {process.returncode}, see {folder}/model.log")
+        raise BenchError(f"model exited with {process.returncode}, see {log.name}")
 
 
 def run_model(parameters, folder, arguments, draws):
     os.makedirs(folder, exist_ok=True)
     finish_model(*start_model(parameters, folder, arguments, draws), folder)
+
+
+def run_draws(parameters, folder, draws, parts=DRAW_PARTS):
+    """Draws 0 to draws - 1 in parts processes at once, each over its own
+    consecutive draws. A draw's random numbers depend on the seed and its
+    index alone, so every draw file is the same as from one process."""
+    os.makedirs(folder, exist_ok=True)
+    bounds = [draws * part // parts for part in range(parts + 1)]
+    running = [start_model(parameters, folder, [], bounds[part + 1] - bounds[part], bounds[part],
+                           f"model_{bounds[part]:03d}.log")
+               for part in range(parts) if bounds[part + 1] > bounds[part]]
+    errors = []
+    for log, process in running:
+        try:
+            finish_model(log, process, folder)
+        except BenchError as error:
+            errors.append(str(error))
+    if errors:
+        raise BenchError("; ".join(errors))
 
 
 def dc_codes(parameters, levels, folder):
@@ -646,7 +671,7 @@ def main():
         if cases:
             rows = run_cases(parameters, os.path.join(folder, "cases"), cases)
         else:
-            run_model(parameters, os.path.join(folder, "draws"), [], DRAWS)
+            run_draws(parameters, os.path.join(folder, "draws"), DRAWS)
             values = figures(os.path.join(folder, "draws"), DRAWS)
     except (BenchError, FigureError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
