@@ -189,9 +189,12 @@ unit:
 converter: cosim layout model
 	signoff sim signoff/virtrim.toml converter --corner typical
 
-# Two runs at a time, as on a two-core machine. More at once on this kind of
-# machine inflates every run's CPU time by up to half, through shared caches.
-SIGNOFF_JOBS ?= 2
+# One run a core that this process may use, at most four, so two on a
+# two-core machine. Four fill eight cores, since the converter's transients,
+# the model's draws and the flow each take two at once. More runs at once
+# cost more CPU time a run through shared caches (six gave 7% more than two).
+SIGNOFF_JOBS ?= $(shell n=$$(nproc 2> /dev/null || echo 1); \
+                  if [ "$$n" -gt 4 ]; then n=4; fi; if [ "$$n" -lt 1 ]; then n=1; fi; echo $$n)
 
 signoff: cosim layout model
 	@status=0; for config in $(CONFIGS); do \
