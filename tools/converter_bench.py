@@ -5,6 +5,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -123,6 +124,10 @@ def main():
         fail(f"model: {error}")
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
+    # CPU time of the block runs, both transients and the model, for the
+    # bench time table
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
 
 
 if __name__ == "__main__":

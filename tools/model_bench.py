@@ -5,6 +5,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -690,6 +691,8 @@ def main():
     print(f"hold_leak_max_na = {max(np.max(np.abs(switch)), np.max(np.abs(ground))) * 1e9:.4g}")
     print(f"block_runs_s = {blocks_s:.1f}")
     print(f"model_runs_s = {time.time() - start - blocks_s:.1f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     if cases:
         failed = [name for name, row in rows.items() if isinstance(row, str)]
         for name, row in rows.items():
