@@ -140,7 +140,8 @@ fast_hot (ff, 1.32 V, 85 C, passives bcs).
 
 The figures below come from the clean-clone CI run of commit 2d9cba1
 (`signoff run` on signoff/virtrim.toml), over the three corners, or over the
-30 mismatch samples at typical where stated. The model figures are the worst
+30 mismatch samples at typical where stated. The clean-clone CI run of
+commit 9bdec8f gave every row the same figure. The model figures are the worst
 of 100 seeded draws at each corner. Min and max are over the corners or
 samples; typ is the typical corner without mismatch.
 

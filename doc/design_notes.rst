@@ -1316,3 +1316,89 @@ Icarus and Verilator give different calibration lengths for the same draw
 starts the controller's registers at x, so the gated comparator clock makes
 edges before reset that Verilator does not, and each shifts the comparator's
 noise stream.
+
+32 CI did not finish within two hours at two runs at a time
+===========================================================
+
+The landing of commit 9c85145 stopped at CI's limit of 7,200 s, in the
+planted faults. signoff ran two benches at a time (SIGNOFF_JOBS = 2), so
+that CI would take on this eight-core machine what it takes on a two-core
+one, and the clean-clone run of commit 2d9cba1 here had taken 121 minutes
+and 247 CPU-minutes. At two at a time no machine runs CI faster than about
+half its CPU time. The faults took 23 of those minutes, most of it the
+planted capacitor fault's three model runs, which ran one after the other,
+and its slow_cold run spent 3 minutes in block runs, nearly all of them in
+one.
+
+Three changes followed.
+
+- SIGNOFF_JOBS is now the number of cores that nproc reports, at most four,
+  so two on a two-core machine. Four fill eight cores, since the converter's
+  transients, the model's draws and the flow each take two at once.
+- The model bench runs its 100 draws a corner in two processes of 50
+  consecutive draws (model_tb's first_draw option). A draw's random numbers
+  depend on the seed and its index alone, and all 100 draw files at typical
+  and at slow_cold were byte for byte those of the run of 2d9cba1 (signoff
+  sim, commit 9884d3d). A model run took 3.5 to 4.5 minutes of wall time
+  instead of 7 to 9.
+- The ground leak block run at slow_cold took 198 s, 170 s of it in a
+  direct operating point, gmin stepping and source stepping that all failed
+  before ngspice's transient operating point succeeded. The deck now takes
+  the transient operating point at once (optran 0 0 0 100n 10u 0): 27 s at
+  slow_cold, 22 s at typical and 20 s at fast_hot (198, 19 and 21 s before,
+  one run each on an idle machine). The leak read moved by 0.05% or less at
+  typical and fast_hot, and by up to 8% at slow_cold, where it is 1e-14 A.
+  Three such block runs fall in a CI run (converter, model and the
+  capacitor fault), so this saves about 8.5 CPU-minutes.
+
+The clean-clone CI run of commit 9bdec8f then took 61 minutes and 251
+CPU-minutes with four benches at a time, and every row figure was that of
+the run of 2d9cba1; of all the figures the benches print, only the model's
+largest hold leak at slow_cold moved (0.000197 to 0.0001981 nA). The faults
+took 12 minutes. On a two-core machine this CI would take about two hours,
+which that run does not show, and the CPU time stays above 150 minutes.
+
+The following were measured in this round and not taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Measured
+     - Why not taken
+   * - Model's controller from the RTL instead of the flow's front end
+     - two draws in 5.58 s against 7.62 s (builds without a profile)
+     - the model would again calibrate as Verilator reads the RTL, not as
+       the built controller does (section 31)
+   * - Elaboration without pmuxtree and bwmuxmap
+     - Yosys leaves $bwmux cells that its Verilog writer cannot express
+     - Verilator does not read the netlist
+   * - Verilator --inline-mult -1 on the elaborated controller
+     - two draws in 7.53 s against 7.62 s
+     - within the scatter
+   * - Reference ramps at 256 instead of 1,024 steps a code
+     - 10% less time a draw; the worst ramp DNL error of 20 draws rose from
+       0.215 to 0.295 LSB at typical and from 0.515 to 0.595 LSB at
+       fast_hot
+     - the reference histogram's own noise enters the figure
+   * - switch_stress at reltol 1e-3 instead of 1e-4
+     - 38% less CPU time; at typical the largest device voltage over VDDA
+       read 7 mV lower at 1.32 V and the control lines' excursion 17 mV
+       lower
+     - the coarser steps miss peaks, so the row would read low
+   * - A fixed step limit in place of the decision windows (step check
+       fixture, 25 ps reference 473, 418 and 363 uV)
+     - 2 ns: -4, 520 and -113 uV; 1 ns: 543, 434 and 395 uV
+     - ngspice has no step limit for part of a period, and a limit over the
+       whole period would add points
+   * - The transient operating point at once in hold_error at slow_cold
+     - the run stopped with empty vectors
+     - the deck's own operating point is left as it is
+   * - Comparator offset search without the direct operating point
+       (noopiter)
+     - the same offsets, 6% less time a run
+     - under a CPU-minute a CI run; not worth a change after this CI run
+   * - Building the kit's PSP model with OpenVAF here
+     - for a generic CPU the file is byte for byte the kit's; a build for
+       the host's CPU would not run on every CI machine
+     - no faster model to use

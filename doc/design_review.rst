@@ -553,15 +553,15 @@ mutations and extraction of the drawn cells. The findings are listed below.
      - serious
      - Step windows at the decision edges only, 2 ns apart, a 50 ns step
        limit, one capacitor a cdac group, a shorter comparator offset run,
-       two sign-off runs at a time, a model built with a profile and
-       link-time optimisation, a spread placement in the flow, and shorter
-       offset_gain and carry runs and decision windows (design notes,
-       sections 21 and 28 to 30).
+       a model built with a profile and link-time optimisation, a spread
+       placement in the flow, shorter offset_gain and carry runs and
+       decision windows, sign-off runs one a core up to four, model draws
+       in two processes and a direct transient operating point in the
+       ground leak run (design notes, sections 21, 28 to 30 and 32).
      - Clean-clone CI time, in the document Virtrim bench run times.
-       Not met: 247 CPU-minutes and 121 minutes on commit 2d9cba1 against
-       150 and 120, with the model's controller elaborated by the flow's
-       front end; no run took more than 11 minutes. Listed in the pending
-       list.
+       Not met: 251 CPU-minutes on commit 9bdec8f against 150, in 61
+       minutes with four runs at a time on eight cores; about two hours on
+       two cores, estimated. Listed in the pending list.
    * - CR4
      - The controller is 5,091 cells at synthesis and 101 to 151 uW by the
        flow's default activity, 150 times the 0.67 uW analog core.

@@ -23,9 +23,11 @@ the capacitor weights. No analog element is trimmed. A 1.0 V reference and a
 The figures below come from a clean-clone run of the CI script (`bash
 .ci/run` with an empty HOME, which ends in `signoff run` on
 signoff/core.toml and signoff/virtrim.toml with signoff 1.6c) on 24 December
-2026, on commit 2d9cba1. It took 121 minutes and 247 CPU-minutes, above the
-120 minutes and 150 CPU-minutes aimed at, both listed in signoff/pending
-(Virtrim bench run times). The comparator and the twenty
+2026, on commit 2d9cba1. The run of commit 9bdec8f gave every row the same
+figure. It took 61 minutes with four sign-off runs at a time on eight cores
+and 251 CPU-minutes, above the 150 CPU-minutes aimed at; on a two-core
+machine it would take about two hours, above the 120 minutes aimed at. Both
+are listed in signoff/pending (Virtrim bench run times). The comparator and the twenty
 drivers are drawn, and every converter-level bench simulates them extracted
 from their layout, with capacitance, while the switches, top_ground, arrays
 and ladder stay schematic with estimated wire loads. In the Source column,
