@@ -527,26 +527,33 @@ def write_parameters(path, parameters):
             handle.write(f"{name} {len(values)} " + " ".join(f"{value:.9e}" for value in values) + "\n")
 
 
-def model_command(parameters, folder, arguments, draws, first):
-    if not os.access(MODEL, os.X_OK):
-        raise BenchError(f"{MODEL} is missing: run make model")
+def write_model_parameters(parameters, folder):
+    """Writes the model's parameter file into folder and returns its path."""
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "parameters.txt")
     write_parameters(path, parameters)
+    return path
+
+
+def launch_model(path, folder, arguments, draws, first=0, log_name="model.log"):
+    """Starts the model on the parameter file at path, for draws first to
+    first + draws - 1, and returns its log and process."""
+    if not os.access(MODEL, os.X_OK):
+        raise BenchError(f"{MODEL} is missing: run make model")
     limit = HALF_PERIODS_A_DRAW * max(draws, 1)
-    return [MODEL, f"+params={path}", f"+out={folder}", f"+first_draw={first}", f"+draws={draws}",
-            f"+seed={SEED}", f"+half_periods={limit}"] + arguments
-
-
-def start_model(parameters, folder, arguments, draws, first=0, log_name="model.log"):
-    command = model_command(parameters, folder, arguments, draws, first)
+    command = [MODEL, f"+params={path}", f"+out={folder}", f"+first_draw={first}", f"+draws={draws}",
+               f"+seed={SEED}", f"+half_periods={limit}"] + arguments
     log = open(os.path.join(folder, log_name), "w")
     log.write(" ".join(command) + "\n")
     log.flush()
     return log, subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
-def finish_model(log, process, folder):
+def start_model(parameters, folder, arguments, draws):
+    return launch_model(write_model_parameters(parameters, folder), folder, arguments, draws)
+
+
+def finish_model(log, process):
     process.wait()
     log.close()
     if process.returncode != 0:
@@ -554,23 +561,23 @@ def finish_model(log, process, folder):
 
 
 def run_model(parameters, folder, arguments, draws):
-    os.makedirs(folder, exist_ok=True)
-    finish_model(*start_model(parameters, folder, arguments, draws), folder)
+    finish_model(*start_model(parameters, folder, arguments, draws))
 
 
 def run_draws(parameters, folder, draws, parts=DRAW_PARTS):
     """Draws 0 to draws - 1 in parts processes at once, each over its own
-    consecutive draws. A draw's random numbers depend on the seed and its
-    index alone, so every draw file is the same as from one process."""
-    os.makedirs(folder, exist_ok=True)
+    consecutive draws and all on one parameter file, written before the
+    first starts. A draw's random numbers depend on the seed and its index
+    alone, so every draw file is the same as from one process."""
+    path = write_model_parameters(parameters, folder)
     bounds = [draws * part // parts for part in range(parts + 1)]
-    running = [start_model(parameters, folder, [], bounds[part + 1] - bounds[part], bounds[part],
-                           f"model_{bounds[part]:03d}.log")
+    running = [launch_model(path, folder, [], bounds[part + 1] - bounds[part], bounds[part],
+                            f"model_{bounds[part]:03d}.log")
                for part in range(parts) if bounds[part + 1] > bounds[part]]
     errors = []
     for log, process in running:
         try:
-            finish_model(log, process, folder)
+            finish_model(log, process)
         except BenchError as error:
             errors.append(str(error))
     if errors:
@@ -632,7 +639,7 @@ def run_cases(parameters, folder, table):
             running.append((name, work, *start_model(parameters, work, arguments, CASE_DRAWS)))
         name, work, log, process = running.pop(0)
         try:
-            finish_model(log, process, work)
+            finish_model(log, process)
             rows[name] = figures(work, CASE_DRAWS)
         except (BenchError, FigureError) as error:
             rows[name] = str(error)
